@@ -1,0 +1,222 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Design review findings, fixes and coverage
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+The plan, *layoutkit: SKY130 analog layout primitives and the first
+integrator*, went through a design review before any design work began. The
+findings are given in *Design review of the first-integrator plan*, one
+section for each ID, and every fix has been folded into the section of the
+plan that it changes. No requirement was eased. This document keeps, for each
+finding, the failing case, its severity, the fix and the test or run that
+covers it. Only the library core and the transistor primitives exist at this
+stage (interdigitated pairs, cascode mirrors, p-tap guard rings and deep-n-well
+rings), so nothing of the integrator is built yet.
+
+1 Findings of the design review
+===============================
+
+The eleven findings of the design review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 15 36 8 20 20
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - OTA runs open loop in PH1
+     - The summing nodes were held at VCMI through PH1, so the OTA had no
+       feedback for 250 ns. With 1.5 mV of input offset sigma and 300 uS
+       into 1.75 pF, the output drifts 64 mV at 1 sigma in each PH1, up to
+       27 % of Vref at 3 sigma.
+     - high
+     - Each half gets its own top-plate net, tied to VCMI in PH1 and to the
+       OTA input in PH2, and Ci holds the output in PH1.
+     - Not built yet. A project row for the output hold during PH1 on
+       mismatch samples (integrator).
+   * - DR-02
+     - Gain bench biases the PMOS pair at 0.9 V
+     - A plain DC feedback from the outputs sets the input common mode to
+       VCMO = 0.9 V. The pair then carries 4.3 uA at tt and 0.3 uA at
+       ff_cold instead of 39 uA, a bias the OTA never has.
+     - high
+     - An ideal servo on CMC holds the outputs, a level-shifted DC feedback
+       holds the inputs at VCMI, and the bench prints the input common mode.
+     - Not built yet. The ``ota_ac`` bench test, where a copy of the bench
+       without level shift must fail its input common-mode row (OTA).
+   * - DR-03
+     - Device voltage rule fails by construction at the bootstrap
+     - The main switch gate sits near Vin + VDD (up to 3.2 V at 1.98 V)
+       with its bulk at VSS, so a rule of any two terminals within 1.98 V
+       fails at every corner. The rule was also run only at 1.8 V.
+     - high
+     - The rule is stated per terminal pair, with gate to bulk held only
+       while the channel is off, and is applied at VDD = 1.98 V.
+     - Not built yet. The device voltage row of the settle bench at
+       VDD = 1.98 V (bootstrap).
+   * - DR-04
+     - Continuous-time CMFB fails at the swing ends
+     - With 0.3 V of swing on each output, one NMOS sensing gate sits at
+       0.6 V, below threshold at ss_hot and ff_cold. The sensing
+       transconductance drops by 19 to 62 dB, which a phase margin taken at
+       rest does not show.
+     - medium
+     - The CMFB is switched-capacitor, clocked by PH1 and PH2, and senses
+       the common mode linearly over the whole swing.
+     - Not built yet. The project row for the output common mode at full
+       swing at every corner (CMFB).
+   * - DR-05
+     - Unit weights miss cross-coupling to the other half and to neighbours
+     - A bottom-plate strip couples 0.329 fF to the next unit's top plate, a
+       spread of 2.4e-3 on a 139 fF weight. This reads 65 times the bound
+       with fixed order and 2.1 times with DWA.
+     - high
+     - The weight is C(bP,XP) + C(bN,XN) - C(bP,XN) - C(bN,XP), and a
+       grounded metal3 and metal4 line runs in every gap of the array.
+     - Not built yet. A weight-reader test on a case netlist, an AC charge
+       simulation of one unit, and the project row on the extracted spread
+       (DAC array).
+   * - DR-06
+     - Fixed unit order tolerates only about 3e-6 of weight spread
+     - With the best loop found (0.94 of the bound with an ideal DAC), one
+       end unit off by 1e-5 gives 1.14 to 1.40 of the bound. Fixed order
+       holds only near 3e-6 (0.4 aF), while DWA holds to about 1e-4.
+     - medium
+     - The model study states each scheme's room, compares it with the
+       extracted spread and chooses the scheme with margin.
+     - Not built yet. The model study's table and the spread row (model).
+   * - DR-07
+     - Resized-unit fault is invisible under a self-correcting DAC scheme
+     - Choosing on Monte Carlo merit picks calibration, which measures a
+       unit drawn 1 % larger and subtracts it, or the two-phase DAC, where
+       a 1 % resize at k = 90 gives only 0.3 of the bound.
+     - high
+     - Calibration stays a study, and the resize is sized by hand to break
+       the bound by at least 2 times under the chosen scheme.
+     - Not built yet. The resized-unit fault with its hand calculation (model).
+   * - DR-08
+     - Layout check accepts an outer ring for a deleted inner one
+     - The OTA, CMFB and bias share one deep n-well whose ring encloses all
+       three. With the OTA's own ring deleted, that ring still closes around
+       the OTA, and the check prints 0 missing.
+     - medium
+     - Each ring of a fixed list must be closed, on its net, and enclose its
+       own block and no other, with its inner edge within a set distance.
+     - Not built yet. Check cases that delete each item in turn, including
+       an inner ring inside an intact outer one (integrator layout check).
+   * - DR-09
+     - ss, low-resistor, 125 C crossing nearly doubles the bias current
+     - The constant-gm cell gives 1.92 times nominal current, the stack
+       saturation voltages rise to 0.53 V and 0.50 V, and the swing shrinks
+       to 0.63 V to 1.20 V. Fixed cascode gates would lose up to 10 dB.
+     - medium
+     - Replica devices bias the cascode gates, every stack is sized for 0.7
+       to 1.9 times nominal current, and the 73 dB gain-boost trigger is
+       judged there.
+     - Not built yet. A project row at this crossing (OTA).
+   * - DR-10
+     - VCMO at VDD/2 makes PSRR a copy of gain
+     - A string from VDD to VSS puts each output at VDD/2, a gain of 0.5
+       from VDD by construction. ``psrr_dc`` is then gain plus 6 dB and
+       ``psrr_1mhz`` about 39 dB whatever the OTA does.
+     - medium
+     - VCMO comes from a string between VREFP and VREFN, and PSRR is
+       input-referred on the clocked integrator.
+     - Not built yet. The ``psrr`` bench on the clocked integrator with its
+       row on 10 mismatch samples (integrator).
+   * - DR-11
+     - Settling step was one DAC level, the loop's largest step is larger
+     - The step was one DAC level (0.5 Vref), but the model's largest
+       ``|u - d|`` over plus and minus 0.8 Vref was 0.61 Vref with the
+       thesis's coefficients and 0.92 Vref with better ones.
+     - medium
+     - The bench uses the model's largest step times the first coefficient.
+     - Not built yet. A model test that fails when a step larger than the
+       bench's occurs, and the settling row (model and integrator).
+
+2 Cases from a second review
+============================
+
+A second reader went through the plan and the specification, with nothing
+simulated, and raised four cases, each of which holds for the plan as written.
+All four concern parts not built yet, so no simulation could show them yet.
+They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 15 36 8 20 20
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-01
+     - No row holds the conversion error under real unit mismatch
+     - The extracted netlist gives each MIM unit its nominal value, so
+       ``conversion_error`` sees only parasitics, and an extracted spread of
+       5e-5 fits the DWA room of 1e-4. The kit's unit sigma of about 6e-4 is
+       six times that room, so most chips break the bound while every row
+       passes (``dac_unit_sigma`` allows 3e-3).
+     - high
+     - A binding project row holds the chosen scheme's worst ``error_ratio``
+       over fixed-seed Monte Carlo draws of extracted weights plus the
+       measured unit sigma to at most 1.0.
+     - Not built yet. The project row on ``error_ratio`` under Monte Carlo
+       weights (model study).
+   * - SR-02
+     - No row checks that the input is sampled
+     - With a boosted gate that reaches only VDD = 1.8 V and INP at 1.26 V
+       (u = 0.8 Vref), the input switch has Vgs = 0.54 V and stays off, and
+       each unit keeps its previous reference voltage. The settling row
+       compares with the circuit's own final value, ``conversion_error``
+       never simulates the switch and the device voltage check has only
+       upper limits, so a bootstrap that does not boost passes.
+     - high
+     - A row at every corner compares the charge sampled in a 250 ns PH1
+       with that of a long PH1, at both input range ends and from both
+       previous references.
+     - Not built yet. The sampled-charge row at every corner (bootstrap
+       and integrator).
+   * - SR-03
+     - Planned output swing does not fit at 1.62 V
+     - At the ss, low-resistor, 125 C crossing the plan (Section 5.3) gives
+       0.63 V to 1.20 V at 1.8 V, and the top, which hangs from VDD, falls to
+       about 1.02 V at 1.62 V. This 0.39 V window is short of the 0.50 V
+       that 0.9 V plus and minus 0.25 V needs, and at 1.8 V a 50 mV
+       common-mode error puts the low peak at 0.60 V, below 0.63 V.
+     - high
+     - The swing is budgeted at 1.62 V at that crossing less the allowed
+       common-mode error, and the first coefficient and stack overdrives
+       are fitted to it before layout.
+     - Not built yet. A project row for the output swing at that crossing
+       (OTA and model study).
+   * - SR-04
+     - Device voltage check never applies the highest input voltage
+     - The settle bench sets its input from the largest ``|u - d|``, and with
+       DAC levels at multiples of 0.5 Vref a 0.92 Vref step occurs only at
+       ``|u|`` = 0.08 or 0.42, so INP reaches at most 1.09 V against the
+       1.26 V allowed. At VDD = 1.98 V the boosted gate is then 3.07 V in
+       the bench and 3.24 V in use, and a protection NMOS with its gate at
+       VDD sees about Vin + Vt, 1.94 V in the bench but 2.11 V in use,
+       above 1.98 V.
+     - medium
+     - The check also runs at both input range ends, with units coming from
+       VREFP and from VREFN before the input switches turn on.
+     - Not built yet. The device voltage row at both ends of the input range
+       (bootstrap).
+
+3 Open entries
+==============
+
+Every entry marked "Not built yet" has a row in the pending list, which CI
+prints, until the part that covers it is built with its test or row in place.

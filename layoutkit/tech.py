@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# tech.py  SKY130 layers, grid and drawing rules
+# ----------------------------------------------------------------------------
+
+import math
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+GRID = 0.005
+DBU = 0.001
+
+
+class LayoutError(ValueError):
+    """Input that a primitive cannot draw."""
+
+
+# ---- Kit --------------------------------------------------------------------
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def require_kit(kit):
+    if kit != KIT:
+        raise LayoutError(f"kit {kit!r} is not supported, only {KIT}")
+    path = pdk_root() / KIT
+    if not path.is_dir():
+        raise LayoutError(f"kit {KIT} not found under {pdk_root()}")
+    return path
+
+
+def magicrc():
+    return require_kit(KIT) / "libs.tech" / "magic" / f"{KIT}.magicrc"
+
+
+# ---- Layers (GDS layer, datatype) -------------------------------------------
+
+LAYERS = {
+    "dnwell":   (64, 18),
+    "nwell":    (64, 20),
+    "diff":     (65, 20),
+    "tap":      (65, 44),
+    "poly":     (66, 20),
+    "licon":    (66, 44),
+    "li":       (67, 20),
+    "mcon":     (67, 44),
+    "met1":     (68, 20),
+    "via1":     (68, 44),
+    "met2":     (69, 20),
+    "via2":     (69, 44),
+    "met3":     (70, 20),
+    "via3":     (70, 44),
+    "met4":     (71, 20),
+    "via4":     (71, 44),
+    "met5":     (72, 20),
+    "nsdm":     (93, 44),
+    "psdm":     (94, 20),
+    "capm":     (89, 44),
+    "boundary": (235, 4),
+}
+
+# pin shape and label purposes of each routing layer
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+
+# ---- Rules (um) -------------------------------------------------------------
+
+# width and spacing of each conductor
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
+SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
+MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
+
+# cut between a metal and the one above: name, size, spacing,
+# enclosure by the lower and by the upper layer (the larger of each rule pair)
+CUTS = {
+    "li":   ("mcon", 0.17, 0.19, 0.00, 0.06),
+    "met1": ("via1", 0.15, 0.17, 0.085, 0.085),
+    "met2": ("via2", 0.20, 0.20, 0.085, 0.065),
+    "met3": ("via3", 0.20, 0.20, 0.09, 0.065),
+}
+
+LICON = 0.17
+LICON_SPACE = 0.17
+TAP_LICON_ENCLOSURE = 0.12
+LI_LICON_ENCLOSURE = 0.08
+TAP_WIDTH_MIN = 0.15
+DIFF_SPACE = 0.27
+IMPLANT_ENCLOSURE = 0.125
+IMPLANT_WIDTH = 0.38
+NWELL_WIDTH = 0.84
+NWELL_SPACE = 1.27
+NWELL_ENCLOSE_PDIFF = 0.18
+NWELL_ENCLOSE_NTAP = 0.18
+NWELL_TO_NDIFF = 0.34
+NWELL_TO_PTAP = 0.13
+DNWELL_WIDTH = 3.0
+NWELL_ENCLOSE_DNWELL = 0.4
+DNWELL_ENCLOSE_NWELL_HOLE = 1.03
+
+# smallest drawn transistor of each model, from the kit's device table
+MOS = {
+    "nfet_01v8": {"lmin": 0.15, "wmin": 0.42, "well": None,    "implant": "nsdm", "tap": "ptap"},
+    "pfet_01v8": {"lmin": 0.15, "wmin": 0.42, "well": "nwell", "implant": "psdm", "tap": "ntap"},
+}
+
+
+# ---- Grid -------------------------------------------------------------------
+
+def on_grid(value, grid=GRID):
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+def snap(value, grid=GRID):
+    return round(round(value / grid) * grid, 6)
+
+
+def snap_up(value, grid=GRID):
+    return round(math.ceil(value / grid - 1e-6) * grid, 6)
+
+
+def check_size(name, value, minimum):
+    if not isinstance(value, (int, float)) or value != value:
+        raise LayoutError(f"{name} must be a number, got {value!r}")
+    if not on_grid(value):
+        raise LayoutError(f"{name} = {value} um is off the {GRID} um grid")
+    if value < minimum - 1e-9:
+        raise LayoutError(f"{name} = {value} um is under the kit's minimum of {minimum} um")
+
+
+def model_name(model):
+    name = model.lower().removeprefix("sky130_fd_pr__")
+    if name not in MOS:
+        raise LayoutError(f"device model {model!r} is not one the library draws")
+    return name
