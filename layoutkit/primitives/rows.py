@@ -13,7 +13,7 @@ UNIT_GAP = 0.34          # diffusion to diffusion between units
 TAP_GAP = 0.34           # diffusion to tap
 TAP_WIDTH = 0.41
 TRACK_OFFSET = 0.50      # diffusion or gate pad to the first track
-TRACK_PITCH = 0.48
+TRACK_PITCH = 0.50
 TRACK_WIDTH = 0.32
 STRAP_PITCH = 0.80
 STRAP_WIDTH = 0.40
@@ -120,6 +120,23 @@ def unit_cell(cell, unit):
 
 # ---- Rows -------------------------------------------------------------------
 
+TAP_SPAN = 20.0          # longest run of diffusion between two tap columns
+
+
+def tap_breaks(widths):
+    """Unit indices before which an inner tap column goes, placed symmetrically."""
+    total = sum(widths) + UNIT_GAP * (len(widths) - 1)
+    segments = max(1, int(-(-total // TAP_SPAN)))
+    count = len(widths)
+    breaks = set()
+    for index in range(1, segments):
+        place = round(index * count / segments)
+        if 0 < place < count:
+            breaks.add(place)
+            breaks.add(count - place)
+    return breaks
+
+
 def _tap(cell, row_model, x1, y1, x2, y2):
     """Tap strip of the row's well with its contacts up to metal1."""
     tap_implant = "psdm" if tech.MOS[row_model]["tap"] == "ptap" else "nsdm"
@@ -142,36 +159,43 @@ def draw_row(cell, units, bulk, y):
     row = Row(units=units, bulk=bulk, model=model)
     placed = []
 
-    # units
-    x = 0.0
-    for unit in units:
-        child, diff, stripes, pads = unit_cell(cell, unit)
+    # units, split by tap columns so that no diffusion is far from a tap
+    drawn = [unit_cell(cell, unit) for unit in units]
+    widths = [item[1].width() for item in drawn]
+    breaks = tap_breaks(widths)
+    taps = []
+    x = tech.snap(TAP_WIDTH + TAP_GAP)
+    taps.append((0.0, TAP_WIDTH))
+    for index, (unit, (child, diff, stripes, pads)) in enumerate(zip(units, drawn)):
+        if index in breaks:
+            taps.append((tech.snap(x - UNIT_GAP + TAP_GAP),
+                         tech.snap(x - UNIT_GAP + TAP_GAP + TAP_WIDTH)))
+            x = tech.snap(x - UNIT_GAP + 2 * TAP_GAP + TAP_WIDTH)
         dx = tech.snap(x - diff.left)
         dy = tech.snap(y - diff.center().y)
         cell.place(child, dx, dy)
         moved = [s.moved(dx, dy) for s in stripes]
         placed.append((unit, diff.moved(dx, dy), moved, [p.moved(dx, dy) for p in pads]))
         x = tech.snap(dx + diff.right + UNIT_GAP)
+    end = tech.snap(x - UNIT_GAP + TAP_GAP)
+    taps.append((end, tech.snap(end + TAP_WIDTH)))
     diffs = [p[1] for p in placed]
-    left, right = diffs[0].left, diffs[-1].right
     bottom, top = diffs[0].bottom, diffs[0].top
 
-    # implant and well over the whole row, taps at both ends
+    # implants split halfway between each tap and its neighbouring units
     implant = tech.MOS[model]["implant"]
+    tap_implant = "psdm" if implant == "nsdm" else "nsdm"
     enclosure = tech.IMPLANT_ENCLOSURE
-    tap_left = (tech.snap(left - TAP_GAP - TAP_WIDTH), tech.snap(left - TAP_GAP))
-    tap_right = (tech.snap(right + TAP_GAP), tech.snap(right + TAP_GAP + TAP_WIDTH))
-    middle_left = tech.snap(left - TAP_GAP / 2)
-    middle_right = tech.snap(right + TAP_GAP / 2)
-    cell.box(implant, middle_left, bottom - enclosure, middle_right, top + enclosure)
-    for x1, x2 in (tap_left, tap_right):
+    half_gap = TAP_GAP / 2
+    for index, (x1, x2) in enumerate(taps):
         _tap(cell, model, x1, bottom, x2, top)
-    tap_implant_left = tech.snap(tap_left[0] - enclosure)
-    tap_implant_right = tech.snap(tap_right[1] + enclosure)
-    cell.box("psdm" if implant == "nsdm" else "nsdm",
-             tap_implant_left, bottom - enclosure, middle_left, top + enclosure)
-    cell.box("psdm" if implant == "nsdm" else "nsdm",
-             middle_right, bottom - enclosure, tap_implant_right, top + enclosure)
+        left = x1 - enclosure if index == 0 else x1 - half_gap
+        right = x2 + enclosure if index == len(taps) - 1 else x2 + half_gap
+        cell.box(tap_implant, tech.snap(left), bottom - enclosure, tech.snap(right), top + enclosure)
+        if index + 1 < len(taps):
+            cell.box(implant, tech.snap(x2 + half_gap), bottom - enclosure,
+                     tech.snap(taps[index + 1][0] - half_gap), top + enclosure)
+    tap_left, tap_right = taps[0], taps[-1]
     well = tech.MOS[model]["well"]
     pad_top = max(p.top for item in placed for p in item[3])
 
@@ -212,7 +236,7 @@ def draw_row(cell, units, bulk, y):
             x = tech.snap(pad.center().x)
             cell.box("met1", tech.snap(x - 0.115), pad.bottom, tech.snap(x + 0.115), track_y + half)
             route.via(cell, "met1", x, track_y)
-    for x1, x2 in (tap_left, tap_right):
+    for x1, x2 in taps:
         track_y = row.sd_tracks[bulk]
         cell.box("met1", x1, track_y - half, x2, bottom)
         route.via(cell, "met1", tech.snap((x1 + x2) / 2), track_y)

@@ -1,0 +1,6 @@
+# ----------------------------------------------------------------------------
+# xschemrc  Kit set-up and the project's own symbols
+# ----------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
