@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------------
+# test_primitives.py  Primitives refuse what they cannot draw
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from conftest import CASES, written
+from layoutkit.cell import Cell
+from layoutkit.primitives import mirror, pair, rings
+from layoutkit.tech import LayoutError
+
+PAIR = CASES / "pair_case.spice"
+MIRROR = CASES / "mirror_case.spice"
+
+
+def refuse(build, message, call, *args, **options):
+    with pytest.raises(LayoutError, match=message):
+        call(*args, **options)
+    assert written(build) == []
+
+
+# ---- Pair -------------------------------------------------------------------
+
+def test_pair_plan_accepts_the_case(build):
+    pins, bulk, units = pair.plan(PAIR, "pair_case", "DABBAD")
+    assert bulk == "VSS" and "".join(u.label for u in units) == "DABBAD"
+    assert units[1].w == 2.0 and units[1].nf == 2 and units[1].gate == "GA"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("L=0.5 W=4", "L=0.5 W=4.003", "off the 0.005 um grid"),
+    ("L=0.5 W=4", "L=0.502 W=4", "off the 0.005 um grid"),
+    ("W=4 nf=2 m=2\nXMB", "W=0.82 nf=2 m=2\nXMB", "finger width = 0.41 um is under"),
+    ("L=0.5 W=4 nf=2 m=2\nXMB", "L=0.145 W=4 nf=2 m=2\nXMB", "length = 0.145 um is under"),
+    ("L=0.5 W=4 nf=2 m=2\nXMB", "L=0.245 W=4 nf=2 m=2\nXMB", "collide"),
+    ("W=4 nf=2 m=2\nXMB", "W=6 nf=3 m=2\nXMB", "finger count 3 is odd"),
+    ("W=4 nf=2 m=2\nXMB", "W=4 nf=0 m=2\nXMB", "finger count 0"),
+    ("XMD VSS VSS VSS VSS", "XMD VSS S VSS VSS", "dummy MD"),
+    ("XMB DB GB S VSS sky130_fd_pr__nfet_01v8 L=0.5", "XMB DB GB S VSS sky130_fd_pr__nfet_01v8 L=0.6",
+     "differ in model or size"),
+])
+def test_pair_refuses_sizes(build, case, old, new, message):
+    path = case("pair_case.spice", (old, new))
+    refuse(build, message, pair.draw, path, "pair_case", "DABBAD")
+
+
+@pytest.mark.parametrize("old, new", [("L=0.5", "L=0.25"), ("W=4", "W=0.84")])
+def test_pair_plan_accepts_the_limits(build, case, old, new):
+    pair.plan(case("pair_case.spice", (old, new)), "pair_case", "DABBAD")
+    assert written(build) == []
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("", "empty"),
+    ("DAABBD", "not common-centroid"),
+    ("DABBAXD", "only A, B and D"),
+    ("ABBA", "dummy at each end"),
+    ("DABAD", "units B, the netlist gives 2"),
+])
+def test_pair_refuses_patterns(build, pattern, message):
+    refuse(build, message, pair.draw, PAIR, "pair_case", pattern)
+
+
+def test_pair_refuses_other_kit(build):
+    refuse(build, "kit 'nokit' is not supported", pair.draw, PAIR, "pair_case", "DABBAD",
+           kit="nokit")
+
+
+# ---- Mirror -----------------------------------------------------------------
+
+def test_mirror_plan_accepts_the_case(build):
+    pins, bulk, lower, upper = mirror.plan(MIRROR, "mirror_case", "DBABBABD")
+    assert [u.drain for u in lower if u.label == "A"] == ["XR", "XR"]
+    assert [u.drain for u in upper if u.label == "B"] == ["IOUT"] * 4
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("DAABBBBD", "not common-centroid"),
+    ("", "empty"),
+    ("DABBAD", "units B, the netlist gives 4"),
+])
+def test_mirror_refuses_patterns(build, pattern, message):
+    refuse(build, message, mirror.draw, MIRROR, "mirror_case", pattern)
+
+
+def test_mirror_refuses_other_kit(build):
+    refuse(build, "nokit", mirror.draw, MIRROR, "mirror_case", "DBABBABD", kit="nokit")
+
+
+def test_mirror_refuses_unequal_cascode(build, case):
+    path = case("mirror_case.spice", ("XMCO IOUT VBC XO VSS sky130_fd_pr__nfet_01v8 L=1.5 W=2 nf=2 m=4",
+                                      "XMCO IOUT VBC XO VSS sky130_fd_pr__nfet_01v8 L=1.5 W=2 nf=2 m=2"))
+    refuse(build, "cascode needs as many units", mirror.draw, path, "mirror_case", "DBABBABD")
+
+
+def test_mirror_refuses_off_grid(build, case):
+    path = case("mirror_case.spice", ("L=2 W=2 nf=2 m=2\nXMO", "L=2.001 W=2 nf=2 m=2\nXMO"))
+    refuse(build, "off the 0.005 um grid", mirror.draw, path, "mirror_case", "DBABBABD")
+
+
+# ---- Rings ------------------------------------------------------------------
+
+def test_ring_refuses_empty_cell(build):
+    refuse(build, "empty", rings.substrate_ring, Cell("empty"), "ring", "VSS")
+
+
+def test_ring_refuses_missing_net(build):
+    inner = Cell("inner")
+    inner.box("met1", 0, 0, 1, 1)
+    refuse(build, "name of its net", rings.substrate_ring, inner, "ring", "")
+
+
+def test_ring_refuses_small_clearance(build):
+    inner = Cell("inner")
+    inner.box("met1", 0, 0, 1, 1)
+    refuse(build, "under the kit's minimum", rings.substrate_ring, inner, "ring", "VSS",
+           clearance=0.2)
+
+
+def test_deep_nwell_refuses_pmos_cell(build):
+    inner = Cell("inner")
+    inner.box("nwell", 0, 0, 2, 2)
+    refuse(build, "not an NMOS cell", rings.deep_nwell, inner, "iso", "VDD", "VSS", "VSS")
