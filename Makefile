@@ -16,7 +16,7 @@ SYMBOLS  := $(basename $(notdir $(wildcard xschem/*.sym)))
 CELLS    := $(shell $(PYTHON) -c 'from layoutkit.library import CELLS; print(*CELLS)')
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlists layouts signoff signoff-primitives signoff-integrator test unit clean
+.PHONY: all netlists layouts centroids signoff signoff-primitives signoff-integrator test unit clean
 
 all: signoff
 
@@ -34,10 +34,14 @@ $(NETLISTS)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.s
 layouts: $(NETLIST_FILES)
 	$(PYTHON) -m layoutkit.library $(NETLISTS) $(LAYOUTS)
 
+# every matched pair of device groups must share one centroid on the GDS
+centroids: layouts
+	$(PYTHON) -m layoutkit.checks.centroid $(CELLS:%=$(LAYOUTS)/%.gds)
+
 # ---- Sign-off ---------------------------------------------------------------
 
 # Both runs share the cores, so they start together.
-signoff: layouts
+signoff: centroids
 	$(MAKE) -j2 signoff-primitives signoff-integrator
 
 signoff-primitives:
