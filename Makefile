@@ -16,7 +16,7 @@ SYMBOLS  := $(basename $(notdir $(wildcard xschem/*.sym)))
 CELLS    := $(shell $(PYTHON) -c 'from layoutkit.library import CELLS; print(*CELLS)')
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlists layouts centroids signoff signoff-primitives signoff-integrator test unit clean
+.PHONY: all netlists layouts centroids pictures signoff signoff-primitives signoff-integrator test unit clean
 
 all: signoff
 
@@ -37,6 +37,11 @@ layouts: $(NETLIST_FILES)
 # every matched pair of device groups must share one centroid on the GDS
 centroids: layouts
 	$(PYTHON) -m layoutkit.checks.centroid $(CELLS:%=$(LAYOUTS)/%.gds)
+
+# datasheet pictures, committed with this rule as their generator
+PICTURES := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1
+pictures: layouts
+	$(PYTHON) -m layoutkit.render doc/figures $(PICTURES:%=$(LAYOUTS)/%.gds)
 
 # ---- Sign-off ---------------------------------------------------------------
 

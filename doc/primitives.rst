@@ -1,0 +1,441 @@
+.. ----------------------------------------------------------------------------
+.. primitives.rst  Datasheet of the transistor and ring primitives
+.. ----------------------------------------------------------------------------
+
+===========================
+layoutkit primitive library
+===========================
+
+layoutkit draws SKY130 analog primitives from their xschem schematics. Each
+transistor is drawn by Magic's sky130 device generator, one unit at a time,
+and the units are placed, routed and tapped with klayout.db. The layout code
+knows only the pattern of units and the instance names of the schematic. Every
+width, length, finger count and multiplier is read from the cell's netlist, so
+a size changed in the schematic changes the layout with it.
+
+Every figure in this datasheet was measured by ``signoff run
+signoff/primitives.toml`` (signoff 1.6c) inside ``bash .ci/run`` on a fresh
+clone, on 2026-12-20. That run ended with SIGNOFF PASS, with DRC (KLayout deck
+and Magic's full rules), LVS and extraction clean on all 16 cells.
+
+1 Construction
+==============
+
+1.1 Rows of units
+-----------------
+
+A row holds units side by side, with 0.34 um of field between diffusions. A
+unit is one generated device with an even number of fingers, so it has a
+source strip at each end and its gate contacts at the top only. Every unit of
+a row has the same model and size, and the row starts and ends with a dummy
+whose terminals all sit on the bulk net.
+
+Source and drain strips drop on metal1 to one metal2 track for each net below
+the row, and gate contacts rise to one metal2 track for each gate net above it.
+A net that lands on more than one track is joined by a vertical metal3 strap on
+the left of the cell, which also carries its pin. Tap columns of the row's well
+type stand at both ends of the row and between units wherever the diffusion
+would otherwise run longer than about 20 um, which keeps every diffusion well
+inside the kit's latch-up distance of 15 um to a tap. Inner tap columns are placed
+symmetrically, so they keep the common centroid.
+
+1.2 Patterns
+------------
+
+A pattern is a string of A, B and D units. It must start and end with D, hold
+exactly as many A and B units as the schematic's multipliers, and give A and B
+the same mean position. A mirror uses one pattern for both of its rows, with A
+as the reference side and B as the output side.
+
+1.3 Input checks
+----------------
+
+Each primitive checks all of its input before it runs Magic or writes a file.
+The following table lists what is refused and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Input
+     - Reason
+   * - a kit other than sky130A
+     - the layers, rules and generators are those of sky130A
+   * - a size off the 0.005 um grid, or a finger width off 0.01 um
+     - the diffusion edge of a centred unit would leave the grid
+   * - a length under 0.15 um or a finger width under 0.42 um
+     - the kit's minimum for nfet_01v8 and pfet_01v8
+   * - a length under 0.25 um
+     - gate contacts of neighbouring fingers collide
+   * - an odd or zero finger count
+     - a unit needs a source strip at each end
+   * - an empty pattern, other letters, no dummy at an end, counts that
+       differ from the netlist, or A and B centres apart
+     - the pattern cannot give one centroid
+   * - A and B of different size, or a dummy not shorted to the bulk
+     - the row would not be matched
+   * - a ring around an empty cell, a ring with no net, a clearance under
+       0.27 um, or deep n-well around a cell with n-well
+     - the ring would be open, floating or illegal
+
+2 Interdigitated differential pairs
+===================================
+
+A pair is one row of A and B units between dummies, with a common source. The
+A gates, B gates and each drain have their own tracks. The figure below shows
+pair_p3, the size of the OTA's input pair.
+
+.. figure:: figures/pair_p3.png
+   :width: 100 %
+
+   pair_p3, pfet_01v8, pattern DABBAABBAD.
+
+The signed-off pairs are listed in the following table. W is the width of
+one unit and m the number of units on each side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Model
+     - W (um)
+     - L (um)
+     - nf
+     - m
+     - Pattern
+     - Area (um2)
+   * - pair_n1
+     - nfet_01v8
+     - 4
+     - 0.5
+     - 2
+     - 2
+     - DABBAD
+     - 97.8
+   * - pair_n2
+     - nfet_01v8
+     - 2
+     - 1
+     - 2
+     - 4
+     - DABBAABBAD
+     - 184.1
+   * - pair_n3
+     - nfet_01v8
+     - 8
+     - 0.5
+     - 4
+     - 2
+     - DABBAD
+     - 161.3
+   * - pair_p1
+     - pfet_01v8
+     - 4
+     - 0.5
+     - 2
+     - 2
+     - DABBAD
+     - 98.8
+   * - pair_p2
+     - pfet_01v8
+     - 2
+     - 1
+     - 2
+     - 4
+     - DABBAABBAD
+     - 186.0
+   * - pair_p3
+     - pfet_01v8
+     - 10
+     - 0.5
+     - 2
+     - 4
+     - DABBAABBAD
+     - 235.0
+
+The pair_mc bench holds both drains of every pair at a fixed voltage, feeds
+20 uA into the common source, and sweeps the B gate against the A gate at
+0.9 V (nfet) or 0.45 V (pfet). The input offset is the gate difference at
+which both drain currents are equal. Each row takes 30 mismatch samples at tt
+and holds the mean plus and minus 3 sigma within a limit of 1.5 times the
+Pelgrom estimate, sigma = AVt sqrt(2) / sqrt(W L) with AVt = 5 mV um and W L
+the gate area of one side. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - W L per side (um2)
+     - Pelgrom sigma (mV)
+     - Measured sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Mean + 3 sigma (mV)
+     - Limit (mV)
+   * - pair_n1
+     - 4
+     - 3.54
+     - 3.53
+     - -10.00
+     - 11.15
+     - 16
+   * - pair_n2
+     - 8
+     - 2.50
+     - 1.58
+     - -3.72
+     - 5.79
+     - 11
+   * - pair_n3
+     - 8
+     - 2.50
+     - 2.21
+     - -6.66
+     - 6.62
+     - 11
+   * - pair_p1
+     - 4
+     - 3.54
+     - 4.51
+     - -12.81
+     - 14.25
+     - 16
+   * - pair_p2
+     - 8
+     - 2.50
+     - 2.54
+     - -7.50
+     - 7.72
+     - 11
+   * - pair_p3
+     - 20
+     - 1.58
+     - 1.76
+     - -5.79
+     - 4.75
+     - 7
+
+The nfet pairs come out at or below the estimate. The pfet pairs come out
+up to 27 % above it, so pair_p1 keeps the least margin (14.25 mV against
+16 mV). With 30 samples the measured sigma itself carries about 13 % of
+statistical uncertainty.
+
+3 Cascode current mirrors
+=========================
+
+A mirror has two rows. The row next to the rail holds the mirror devices MR
+(A) and MO (B), whose gates are tied to IIN. The second row holds the cascodes
+MCR and MCO, whose gates are on VBC. IIN is the drain of MCR, so the reference
+side is diode-connected through its cascode, and the cascode gate is biased
+from outside (in the OTA, by a replica device). The figure below shows
+mirror_n2.
+
+.. figure:: figures/mirror_n2.png
+   :width: 100 %
+
+   mirror_n2, nfet_01v8, ratio 1:2, pattern DBABBABD in both rows.
+
+The signed-off mirrors are listed in the following table. The mirror devices
+are L = 2 um and the cascodes L = 1.5 um, each unit with two fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Model
+     - Ratio
+     - W of a unit (um)
+     - Units MR, MO
+     - Pattern
+     - Area (um2)
+   * - mirror_n1
+     - nfet_01v8
+     - 1:1
+     - 2
+     - 2, 2
+     - DABBAD
+     - 370.6
+   * - mirror_n2
+     - nfet_01v8
+     - 1:2
+     - 2
+     - 2, 4
+     - DBABBABD
+     - 482.8
+   * - mirror_p1
+     - pfet_01v8
+     - 1:1
+     - 8
+     - 2, 2
+     - DABBAD
+     - 596.2
+   * - mirror_p2
+     - pfet_01v8
+     - 1:2
+     - 8
+     - 2, 4
+     - DBABBABD
+     - 776.4
+
+The mirror_dc bench feeds 10 uA into IIN, biases VBC at 1.1 V (nfet) or
+VDD - 1.45 V (pfet), and sweeps the output from 0.6 V to 1.2 V. It reports
+the ratio error at 0.9 V and the output resistance from 0.8 V to 1.0 V. The
+rows hold the ratio error within 0.5 % and the output resistance at or above
+100 V over the output current at each corner. The results are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ratio error tt (%)
+     - ss_hot (%)
+     - ff_cold (%)
+     - Rout tt (MOhm)
+     - ss_hot (MOhm)
+     - ff_cold (MOhm)
+     - Rout limit (MOhm)
+   * - mirror_n1
+     - 0.024
+     - 0.049
+     - 0.016
+     - 55.1
+     - 30.9
+     - 78.7
+     - 10
+   * - mirror_n2
+     - 0.024
+     - 0.049
+     - 0.016
+     - 27.6
+     - 15.5
+     - 39.3
+     - 5
+   * - mirror_p1
+     - -0.018
+     - -0.006
+     - -0.049
+     - 134.4
+     - 239.5
+     - 62.8
+     - 10
+   * - mirror_p2
+     - -0.018
+     - -0.006
+     - -0.049
+     - 67.3
+     - 119.8
+     - 31.4
+     - 5
+
+The nfet mirrors keep the least margin at ss_hot, where the output
+resistance falls to three times its limit. With VBC at 1.0 V the same bench
+(``signoff sim signoff/primitives.toml mirror_dc --corner ss_hot``, run while
+the bias was chosen) gave 9.6 MOhm for mirror_n1, because the mirror device
+leaves saturation, so the row does catch a starved stack.
+
+4 Substrate guard rings
+=======================
+
+A substrate ring is a closed p-tap ring on a named net, drawn 0.6 um outside
+the drawn extent of the cell it encloses. It has tap, p+ implant, local
+interconnect and metal1 all the way round, contacts along every side, and its
+pin on the bottom side. The figure below shows ring_mirror_p1, where the ring
+on VSS encloses a PMOS mirror and its n-well.
+
+.. figure:: figures/ring_mirror_p1.png
+   :width: 100 %
+
+   ring_mirror_p1, a p-tap ring on VSS around mirror_p1.
+
+The signed-off rings are listed in the following table. Each is measured by
+the bench of the cell inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inside
+     - Ring net
+     - Area (um2)
+     - Bench figure
+   * - ring_pair_n1
+     - pair_n1
+     - VSS
+     - 152.8
+     - offset -10.96 to 10.03 mV (limit 16)
+   * - ring_mirror_n2
+     - mirror_n2
+     - VSS
+     - 619.9
+     - Rout 15.5 MOhm at ss_hot (limit 5)
+   * - ring_mirror_p1
+     - mirror_p1
+     - VSS
+     - 721.8
+     - Rout 62.8 MOhm at ff_cold (limit 10)
+
+5 Deep n-well isolation
+=======================
+
+An NMOS cell is isolated in its own p-well. Its p-tap ring on the bulk net
+sits inside an n-well ring 1.6 um wide with an n-tap ring on the well net.
+The deep n-well reaches 1.2 um under that ring, so the n-well encloses it by
+0.4 um and it encloses the n-well hole by 1.2 um (the kit asks for 0.4 um and
+1.03 um). A substrate ring on VSS runs 0.8 um outside the n-well. When the
+bulk net and the substrate net are the same, a metal2 strap joins the two
+p-tap rings across the n-well ring, because the deep n-well separates the
+isolated p-well from the substrate. The figure below shows dnw_pair_n1.
+
+.. figure:: figures/dnw_pair_n1.png
+   :width: 100 %
+
+   dnw_pair_n1, pair_n1 over deep n-well with its n-well ring on VDD.
+
+The signed-off cells are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inside
+     - Well net
+     - Area (um2)
+     - Bench figure
+   * - dnw_pair_n1
+     - pair_n1
+     - VDD
+     - 374.0
+     - offset -9.58 to 9.61 mV (limit 16)
+   * - dnw_pair_n2
+     - pair_n2
+     - VDD
+     - 626.5
+     - offset -8.92 to 8.90 mV (limit 11)
+   * - dnw_mirror_n1
+     - mirror_n1
+     - VDD
+     - 870.2
+     - Rout 30.9 MOhm at ss_hot (limit 10)
+
+dnw_pair_n2 holds the same pair as pair_n2 but shows a sigma of 2.97 mV
+against 1.58 mV, which is within the spread expected of two sets of 30
+samples.
+
+6 Centroid check
+================
+
+``python3 -m layoutkit.checks.centroid`` extracts the connectivity of a GDS
+file with klayout.db, finds every gate (poly over diffusion), and names it by
+its gate net and the nets of the diffusion on both sides. Gates with the same
+three nets form a group, dummies are left out, and the area-weighted centres
+of the groups in each row must lie within 2.5 nm of each other. ``make``
+runs it on every cell before sign-off, and it measured 0.0 nm on all 16.
+
+The check was compared with a hand calculation on pair_n1. Its units are
+1.87 um wide on a 2.21 um pitch after a 0.75 um tap column, so the A units at
+places 1 and 4 centre on 0.75 + 2.5 x 2.21 + 0.935 = 7.21 um, and each side
+has 4.0 um2 of gate. The check measures 7.21 um and 4.0 um2. A planted fault
+(tests/faults/centroid_swap.patch) draws the second and third units of a row
+in each other's place. The check then finds the groups one pitch (2.21 um)
+apart and fails, in the unit tests and as a registered fault of the sign-off
+run.
