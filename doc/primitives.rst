@@ -75,7 +75,7 @@ The following table lists what is refused and why.
    * - A and B of different size, or a dummy not shorted to the bulk
      - the row would not be matched
    * - a ring around an empty cell, a ring with no net, a clearance under
-       0.27 um, or deep n-well around a cell with n-well
+       0.505 um, or deep n-well around a cell with n-well
      - the ring would be open, floating or illegal
 
 2 Interdigitated differential pairs

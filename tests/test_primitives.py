@@ -110,11 +110,19 @@ def test_ring_refuses_missing_net(build):
     refuse(build, "name of its net", rings.substrate_ring, inner, "ring", "")
 
 
-def test_ring_refuses_small_clearance(build):
+@pytest.mark.parametrize("clearance", [0.2, 0.5])
+def test_ring_refuses_small_clearance(build, clearance):
     inner = Cell("inner")
     inner.box("met1", 0, 0, 1, 1)
-    refuse(build, "under the kit's minimum", rings.substrate_ring, inner, "ring", "VSS",
-           clearance=0.2)
+    refuse(build, "crowd the cell", rings.substrate_ring, inner, "ring", "VSS",
+           clearance=clearance)
+
+
+def test_ring_accepts_least_clearance(build):
+    inner = Cell("inner")
+    inner.box("met1", 0, 0, 1, 1)
+    ring = rings.substrate_ring(inner, "ring", "VSS", clearance=0.505)
+    assert ring.extent().left == pytest.approx(-0.505 - rings.TAP_WIDTH - 0.125)
 
 
 def test_deep_nwell_refuses_pmos_cell(build):

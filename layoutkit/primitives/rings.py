@@ -7,11 +7,13 @@ from layoutkit.cell import Cell
 from layoutkit.tech import LayoutError
 
 TAP_WIDTH = 0.41
-RING_CLEARANCE = 0.60      # keeps psdm of the ring 0.38 from the cell's own
+RING_CLEARANCE = 0.60
+# the ring's implant must stay a full implant spacing from the cell's own
+CLEARANCE_MIN = tech.IMPLANT_WIDTH + tech.IMPLANT_ENCLOSURE
 WELL_GAP = 0.40           # inner p-tap implant to the n-well hole
-WELL_RING_WIDTH = 1.60    # nwell.5 and nwell.6 together need 1.43
+WELL_RING_WIDTH = 1.60    # at least NWELL_ENCLOSE_DNWELL + DNWELL_ENCLOSE_NWELL_HOLE
 NTAP_INSET = 0.50         # n-well hole to the n-tap
-DNWELL_INSET = 1.20       # n-well hole to the deep n-well edge
+DNWELL_INSET = 1.20       # n-well hole to the deep n-well edge, over 1.03
 SUBSTRATE_CLEARANCE = 0.80
 
 
@@ -22,7 +24,10 @@ def _check(inner, net, clearance):
         raise LayoutError(f"cell {inner.name} is empty, so there is nothing to ring")
     if not net or not isinstance(net, str):
         raise LayoutError("the ring needs the name of its net")
-    tech.check_size("ring clearance", clearance, 0.27)
+    if not isinstance(clearance, (int, float)) or clearance < CLEARANCE_MIN - 1e-9:
+        raise LayoutError(f"ring clearance {clearance} um is under {CLEARANCE_MIN} um, "
+                          "so the ring's implant would crowd the cell's own")
+    tech.check_size("ring clearance", clearance, CLEARANCE_MIN)
 
 
 def _sides(x1, y1, x2, y2, width):

@@ -19,6 +19,7 @@ STRAP_PITCH = 0.80
 STRAP_WIDTH = 0.40
 STRAP_OFFSET = 1.00
 ROW_GAP = 0.60
+GATE_STRAP = 0.23        # metal1 from a gate contact up to its track
 LMIN_ROW = 0.25
 
 
@@ -45,6 +46,7 @@ class Row:
     right: float = 0.0
     bottom: float = 0.0
     top: float = 0.0
+    placed: list = field(default_factory=list)
 
 
 # ---- Checks -----------------------------------------------------------------
@@ -152,12 +154,12 @@ def _tap(cell, row_model, x1, y1, x2, y2):
 
 
 def draw_row(cell, units, bulk, y):
-    """Units left to right with the diffusion centred on y, taps at both ends."""
+    """Units left to right with the diffusion centred on y, between tap columns."""
     model = units[0].model
     if any(u.model != model for u in units):
         raise LayoutError("one row holds one device model")
     row = Row(units=units, bulk=bulk, model=model)
-    placed = []
+    placed = row.placed
 
     # units, split by tap columns so that no diffusion is far from a tap
     drawn = [unit_cell(cell, unit) for unit in units]
@@ -234,7 +236,8 @@ def draw_row(cell, units, bulk, y):
         for pad in pads:
             track_y = row.gate_tracks[unit.gate]
             x = tech.snap(pad.center().x)
-            cell.box("met1", tech.snap(x - 0.115), pad.bottom, tech.snap(x + 0.115), track_y + half)
+            cell.box("met1", tech.snap(x - GATE_STRAP / 2), pad.bottom,
+                     tech.snap(x + GATE_STRAP / 2), track_y + half)
             route.via(cell, "met1", x, track_y)
     for x1, x2 in taps:
         track_y = row.sd_tracks[bulk]
@@ -248,10 +251,10 @@ def draw_row(cell, units, bulk, y):
                        tech.snap(bottom - tech.NWELL_ENCLOSE_PDIFF),
                        tech.snap(tap_right[1] + tech.NWELL_ENCLOSE_NTAP),
                        tech.snap(top + tech.NWELL_ENCLOSE_PDIFF))
-        # cover the generator's own wells so that no notch is left between units
+        # one well over the generator's own wells and any row drawn before,
+        # so that no notch is left between units or rows
         box += cell.region(well).bbox().to_dtype(tech.DBU)
         cell.box(well, box.left, box.bottom, box.right, box.top)
-    row.placed = placed
     return row
 
 
@@ -275,13 +278,10 @@ def connect(cell, rows, ports):
         x = tech.snap(left - STRAP_OFFSET - index * STRAP_PITCH)
         columns[net] = x
         route.vwire(cell, "met3", x, bottom, top, STRAP_WIDTH)
-    for net, found in tracks.items():
-        for row, y in found:
-            start = columns.get(net, row.left)
-            route.hwire(cell, "met2", y, start - 0.2 if net in columns else start, row.left,
-                        TRACK_WIDTH)
-            if net in columns:
-                route.via(cell, "met2", columns[net], y)
+    for net, column in columns.items():
+        for row, y in tracks[net]:
+            route.hwire(cell, "met2", y, column - 0.2, row.left, TRACK_WIDTH)
+            route.via(cell, "met2", column, y)
 
     for net in ports:
         if net in columns:
