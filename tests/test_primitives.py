@@ -2,6 +2,7 @@
 # test_primitives.py  Primitives refuse what they cannot draw
 # ----------------------------------------------------------------------------
 
+import klayout.db as kdb
 import pytest
 
 from conftest import CASES, written
@@ -129,3 +130,64 @@ def test_deep_nwell_refuses_pmos_cell(build):
     inner = Cell("inner")
     inner.box("nwell", 0, 0, 2, 2)
     refuse(build, "not an NMOS cell", rings.deep_nwell, inner, "iso", "VDD", "VSS", "VSS")
+
+
+def test_ring_refuses_other_kit(build):
+    inner = Cell("inner")
+    inner.box("met1", 0, 0, 1, 1)
+    refuse(build, "nokit", rings.substrate_ring, inner, "ring", "VSS", kit="nokit")
+    refuse(build, "nokit", rings.deep_nwell, inner, "iso", "VDD", "VSS", "VSS", kit="nokit")
+
+
+def test_ring_refuses_off_grid_clearance(build):
+    inner = Cell("inner")
+    inner.box("met1", 0, 0, 1, 1)
+    refuse(build, "off the 0.005 um grid", rings.substrate_ring, inner, "ring", "VSS",
+           clearance=0.602)
+
+
+# ---- Rings are closed and on their nets ---------------------------------------
+
+def closed_around(region, box):
+    """One polygon with one hole, and the hole holds the box."""
+    polygons = list(region.each())
+    if len(polygons) != 1 or polygons[0].holes() != 1:
+        return False
+    hole = hole_box(polygons[0])
+    return hole.contains(box.p1) and hole.contains(box.p2)
+
+
+def hole_box(polygon):
+    return kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
+
+
+def pin_nets(cell, layer):
+    return {net for net, shapes in cell.pins.items() if any(l == layer for l, _ in shapes)}
+
+
+def test_substrate_ring_is_closed(build):
+    inner = Cell("inner")
+    inner.box("met1", 0, 0, 3, 2)
+    ring = rings.substrate_ring(inner, "ring", "VSUB")
+    inner_box = inner.region("met1").bbox()
+    for layer in ("tap", "li", "psdm"):
+        assert closed_around(ring.region(layer), inner_box), layer
+    assert "VSUB" in pin_nets(ring, "met1")
+    assert ring.region("licon").count() > 20 and ring.region("mcon").count() > 20
+
+
+def test_deep_nwell_is_closed_and_tied(build):
+    inner = Cell("inner")
+    inner.box("met1", 0, 0, 3, 2)
+    isolated = rings.deep_nwell(inner, "iso", "VNW", "VPW", "VSUB")
+    inner_box = inner.region("met1").bbox()
+    assert closed_around(isolated.region("nwell"), inner_box)
+    hole = hole_box(list(isolated.region("nwell").each())[0])
+    dnwell = isolated.region("dnwell").bbox()
+    assert dnwell.contains(hole.p1) and dnwell.contains(hole.p2)
+    # inner p-tap ring and outer substrate ring are two closed tap rings
+    taps = isolated.region("tap") & isolated.region("psdm")
+    assert len(list(taps.each())) == 2 and all(p.holes() == 1 for p in taps.each())
+    assert {"VNW", "VPW", "VSUB"} <= pin_nets(isolated, "met1")
+    # the nets differ, so no strap joins the isolated p-well to the substrate
+    assert isolated.region("met2").count() == 0

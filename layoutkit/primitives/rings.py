@@ -17,7 +17,8 @@ DNWELL_INSET = 1.20       # n-well hole to the deep n-well edge, over 1.03
 SUBSTRATE_CLEARANCE = 0.80
 
 
-def _check(inner, net, clearance):
+def _check(inner, net, clearance, kit):
+    tech.require_kit(kit)
     if not isinstance(inner, Cell):
         raise LayoutError("a ring is drawn around a layoutkit Cell")
     if inner.extent().empty():
@@ -67,9 +68,9 @@ def bottom_centre(box):
 
 # ---- Substrate ring ---------------------------------------------------------
 
-def substrate_ring(inner, name, net, clearance=RING_CLEARANCE):
+def substrate_ring(inner, name, net, clearance=RING_CLEARANCE, kit=tech.KIT):
     """A closed p-tap ring on net around a cell, its inner edge clearance away."""
-    _check(inner, net, clearance)
+    _check(inner, net, clearance, kit)
     box = inner.extent()
     cell = Cell(name)
     cell.merge(inner)
@@ -80,10 +81,13 @@ def substrate_ring(inner, name, net, clearance=RING_CLEARANCE):
 
 # ---- Deep n-well ------------------------------------------------------------
 
-def deep_nwell(inner, name, well_net, bulk_net, substrate_net, clearance=RING_CLEARANCE):
+def deep_nwell(inner, name, well_net, bulk_net, substrate_net, clearance=RING_CLEARANCE,
+               kit=tech.KIT):
     """An NMOS cell in an isolated p-well: its own p-tap ring, deep n-well, a
     closed n-well ring on well_net, and a substrate ring outside."""
-    _check(inner, bulk_net, clearance)
+    _check(inner, bulk_net, clearance, kit)
+    if not well_net or not substrate_net:
+        raise LayoutError("deep n-well needs its well net and its substrate net")
     if inner.region("nwell").count() or inner.region("dnwell").count():
         raise LayoutError(f"cell {inner.name} holds n-well, so it is not an NMOS cell")
     isolated = substrate_ring(inner, name + "_pwell", bulk_net, clearance)
