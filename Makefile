@@ -12,8 +12,10 @@ XHOME    := $(abspath $(BUILD)/xschem-home)
 XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
 
-SYMBOLS  := $(basename $(notdir $(wildcard xschem/*.sym)))
 CELLS    := $(shell $(PYTHON) -c 'from layoutkit.library import CELLS; print(*CELLS)')
+ifeq ($(strip $(CELLS)),)
+$(error no cell list: layoutkit.library cannot be imported with $(PYTHON))
+endif
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice)
 
 .PHONY: all netlists views layouts centroids pictures signoff signoff-primitives signoff-integrator test unit clean

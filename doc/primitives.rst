@@ -427,8 +427,8 @@ samples.
 ``python3 -m layoutkit.checks.centroid`` extracts the connectivity of a GDS
 file with klayout.db, finds every gate (poly over diffusion), and names it by
 its gate net and the nets of the diffusion on both sides. Gates with the same
-three nets form a group, dummies are left out, and the area-weighted centres
-of the groups in each row must lie within 2.5 nm of each other. ``make``
+three nets form a group, dummies are left out, and every row must hold at
+least two groups whose area-weighted centres lie within 2.5 nm of each other. ``make``
 runs it on every cell before sign-off, and it measured 0.0 nm on all 16.
 
 The check was compared with a hand calculation on pair_n1. Its units are

@@ -81,6 +81,11 @@ def test_worst_row_in_either_order():
 def test_lone_group_fails():
     with pytest.raises(centroid.CentroidError, match="no row holds two"):
         centroid.judge({0: {("GA", ("DA", "S")): (1.0, 0.0, 2.0)}})
+    # a matched row does not cover another row that holds one group
+    with pytest.raises(centroid.CentroidError, match="holds one group only"):
+        centroid.judge({0: two_groups(0.0), 12: {("VBC", ("IOUT", "XO")): (1.0, 6.0, 2.0)}})
+    with pytest.raises(centroid.CentroidError, match="no row holds two"):
+        centroid.judge({})
 
 
 def test_missing_layout_fails(tmp_path):

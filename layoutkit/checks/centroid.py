@@ -111,11 +111,14 @@ def spread(groups):
 
 
 def judge(rows, tolerance=TOLERANCE):
-    """Worst spread over the rows that hold matched groups; fails past the tolerance."""
-    measured = {row: groups for row, groups in rows.items() if len(groups) >= 2}
-    if not measured:
+    """Worst spread over the rows; a row of one group or a spread past the tolerance fails."""
+    if not rows:
         raise CentroidError("no row holds two matched device groups")
-    worst = max(spread(groups) for groups in measured.values())
+    lone = [row for row, groups in rows.items() if len(groups) < 2]
+    if lone:
+        raise CentroidError(f"no row holds two matched device groups: the row near "
+                            f"y = {lone[0] * ROW_BIN:g} um holds one group only")
+    worst = max(spread(groups) for groups in rows.values())
     if worst > tolerance:
         raise CentroidError(f"matched groups are {worst * 1000:.1f} nm apart, "
                             f"more than {tolerance * 1000:.1f} nm")

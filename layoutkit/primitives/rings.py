@@ -58,12 +58,12 @@ def tap_ring(cell, x1, y1, x2, y2, implant, net, pin_side=0):
                    right - mcon, top - mcon - inset)
     left, bottom, right, top = _sides(x1, y1, x2, y2, width)[pin_side]
     cell.pin(net, "met1", left, bottom, right, top)
-    return (x1 - width, y1 - width, x2 + width, y2 + width)
 
 
 def bottom_centre(box):
-    """Middle of the bottom side of the tap ring whose outer edge is the box."""
-    return tech.snap((box.left + box.right) / 2), tech.snap(box.bottom + TAP_WIDTH / 2)
+    """Middle of the bottom side of the tap ring whose implant's outer edge is the box."""
+    return (tech.snap((box.left + box.right) / 2),
+            tech.snap(box.bottom + tech.IMPLANT_ENCLOSURE + TAP_WIDTH / 2))
 
 
 # ---- Substrate ring ---------------------------------------------------------
