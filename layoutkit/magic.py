@@ -75,7 +75,43 @@ def device_name(model, params):
 
 def device(model, **params):
     """GDS of one device drawn by the kit's generator, cached by its parameters."""
-    model = tech.model_name(model)
+    return _generate(tech.model_name(model), params)
+
+
+# ---- Resistors --------------------------------------------------------------
+
+# The kit has one high-resistance poly generator for each drawn width (um).
+HIGH_PO = {
+    0.35: "res_high_po_0p35",
+    0.69: "res_high_po_0p69",
+    1.41: "res_high_po_1p41",
+    2.85: "res_high_po_2p85",
+    5.73: "res_high_po_5p73",
+}
+RESISTORS = {"res_high_po": HIGH_PO}
+
+
+def resistor_generator(model, w):
+    """Name of the kit's generator that draws a resistor of this model and width."""
+    model = model.lower().removeprefix("sky130_fd_pr__")
+    if model not in RESISTORS:
+        raise tech.LayoutError(f"resistor model {model!r} is not one the library draws")
+    widths = RESISTORS[model]
+    for width, generator in widths.items():
+        if abs(w - width) < 1e-6:
+            return generator
+    choices = ", ".join(f"{width:g}" for width in widths)
+    raise tech.LayoutError(f"{model} width {w} um is not one of the kit's widths ({choices} um)")
+
+
+def resistor(model, w, **params):
+    """GDS of one resistor drawn by the kit's generator, cached by its parameters."""
+    return _generate(resistor_generator(model, w), {"w": w, **params})
+
+
+# ---- Generation -------------------------------------------------------------
+
+def _generate(model, params):
     name = device_name(model, params)
     folder = build_dir() / name
     gds = folder / f"{name}.gds"

@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# __init__.py  Blocks of the integrator, composed from the primitives
+# ----------------------------------------------------------------------------
+
+# block name: module that draws it from the netlist of its own schematic
+BLOCKS = {
+    "ota": "layoutkit.blocks.ota",
+}
