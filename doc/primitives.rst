@@ -26,26 +26,82 @@ and Magic's full rules), LVS and extraction clean on all 16 cells.
 
 A row holds units side by side, with 0.34 um of field between diffusions. A
 unit is one generated device with an even number of fingers, so it has a
-source strip at each end and its gate contacts at the top only. Every unit of
-a row has the same model and size, and the row starts and ends with a dummy
-whose terminals all sit on the bulk net.
+source strip at each end and its gate contacts at the top only. A row holds one
+device model, and it starts and ends with a dummy whose terminals all sit on
+the bulk net. In a matched row every unit, dummies included, has the same size.
+An unmatched row holds groups of their own sizes, such as a replica device
+beside start-up devices, and its dummies take the size of the dummy instance.
+Every diffusion is centred on the row's axis, and the tap columns, implants and
+tracks follow the tallest unit.
 
 Source and drain strips drop on metal1 to one metal2 track for each net below
 the row, and gate contacts rise to one metal2 track for each gate net above it.
 A net that lands on more than one track is joined by a vertical metal3 strap on
-the left of the cell, which also carries its pin. Tap columns of the row's well
-type stand at both ends of the row and between units wherever the diffusion
-would otherwise run longer than about 20 um, which keeps every diffusion well
-inside the kit's latch-up distance of 15 um to a tap. Inner tap columns are placed
-symmetrically, so they keep the common centroid.
+the left of the cell, which also carries its pin. Rows of several primitives
+drawn into one block cell are joined the same way by one call, and a metal2
+feed that would cross another row is refused.
 
-1.2 Patterns
-------------
+Tap columns of the row's well type stand at both ends of the row and between
+units wherever the diffusion would otherwise run longer than about 20 um,
+which keeps every diffusion well inside the kit's latch-up distance of 15 um to
+a tap. Inner tap columns are placed symmetrically, which keeps the common
+centroid of a mirror-symmetric pattern. A pattern that cannot be
+mirror-symmetric, such as one reference unit against two groups of seven,
+gets the fewest symmetric columns that shift every group by the same mean
+distance, which may be a few more than usual. A single unit too long for its
+columns to serve, such as a long-channel device, gets a tap strip along its
+bottom edge, joined to the columns on both sides, wherever two columns stand
+more than 24 um apart.
 
-A pattern is a string of A, B and D units. It must start and end with D, hold
-exactly as many A and B units as the schematic's multipliers, and give A and B
-the same mean position. A mirror uses one pattern for both of its rows, with A
-as the reference side and B as the output side.
+The n-well of a PMOS row is one box over its taps and units. It takes in any
+n-well that lies within the kit's n-well spacing of 1.27 um, and leaves wells
+farther away apart, so a well on TAIL and a well on VDD in one block stay
+separate. A row whose well would come within that spacing of a well on another
+net is refused. For pfet_01v8_lvt the generator draws an lvtn marker over each
+unit, and the row adds one lvtn box over all of its units.
+
+The primitives are called as listed in the following table. Each place call
+draws into an existing cell with the first tap column at x and the lowest
+track edge at y, and leaves the straps and pins to the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Call
+     - Result
+   * - ``pair.draw(netlist, cell, pattern, groups=None, matched=True)``
+     - a new cell holding the row, strapped, with a pin for every port
+   * - ``pair.place(layout, netlist, cell, pattern, x, y, groups=None,
+       matched=True)``
+     - the row drawn into ``layout``, returned as a list of one row
+   * - ``mirror.draw(netlist, cell, pattern, groups=None, dummies=None)``
+     - a new cell holding the mirror, strapped, with a pin for every port
+   * - ``mirror.place(layout, netlist, cell, pattern, x, y, groups=None,
+       dummies=None)``
+     - the lower row and, with cascodes, the row above it
+   * - ``rows.connect(cell, rows, ports, left=None)``
+     - metal3 straps, the first at x = ``left``, and the pins of ``ports``
+   * - ``rows.moved(row, dx, dy)``
+     - a copy of a row's record with every coordinate shifted
+
+1.2 Patterns and groups
+-----------------------
+
+A pattern is a string of one letter per unit. Each capital letter other than D
+names a group, and D marks a dummy. The pattern must start and end with D, hold
+exactly as many units of each group as the schematic's multiplier, and give
+every group the same mean position. For example, DABCEECBAD places four groups
+of two units each about the middle of the row.
+
+A pair takes its groups as letters mapped to instance names, A and B by
+default, and one dummy instance. Every group shares one bulk net. A mirror maps
+each letter to a device and its cascode, with A as the reference group, and
+uses one pattern for both rows. All its lower devices share one model and size,
+and so do all its cascodes, which may be of another model of the same type (in
+the OTA, pfet_01v8 sources carry pfet_01v8_lvt cascodes). The gates of the
+lower row may sit on different nets, and each cascode has as many units as the
+device below it. A mirror without cascodes is a single row.
 
 1.3 Input checks
 ----------------
@@ -63,17 +119,30 @@ The following table lists what is refused and why.
      - the layers, rules and generators are those of sky130A
    * - a size off the 0.005 um grid, or a finger width off 0.01 um
      - the diffusion edge of a centred unit would leave the grid
-   * - a length under 0.15 um or a finger width under 0.42 um
-     - the kit's minimum for nfet_01v8 and pfet_01v8
+   * - a finger width under 0.42 um, or a length under 0.15 um (0.35 um for
+       pfet_01v8_lvt)
+     - the kit's minimum for the model
    * - a length under 0.25 um
      - gate contacts of neighbouring fingers collide
    * - an odd or zero finger count
      - a unit needs a source strip at each end
-   * - an empty pattern, other letters, no dummy at an end, counts that
-       differ from the netlist, or A and B centres apart
+   * - an instance missing from the netlist, or named twice
+     - the layout would not match the schematic
+   * - an empty pattern, a letter that names no group, no dummy at an end,
+       counts that differ from the netlist, or group centres apart
      - the pattern cannot give one centroid
-   * - A and B of different size, or a dummy not shorted to the bulk
+   * - groups of different size in a matched row, or a dummy not shorted to
+       the bulk
      - the row would not be matched
+   * - two models in one row, or groups on different bulk nets
+     - a row has one implant, one marker and one tap net
+   * - cascodes on some groups only, cascodes of the other type, or a cascode
+       with more or fewer units than its device
+     - the cascode row would not stand over the row below it
+   * - an n-well within 1.27 um of an n-well on another net
+     - the wells would be either shorted or too close
+   * - a strap feed that would cross another row
+     - it would short that row's tracks
    * - a ring around an empty cell, a ring with no net, a clearance under
        0.505 um, or deep n-well around a cell with n-well
      - the ring would be open, floating or illegal
@@ -340,7 +409,7 @@ A substrate ring is a closed p-tap ring on a named net, drawn 0.6 um outside
 the drawn extent of the cell it encloses. It has tap, p+ implant, local
 interconnect and metal1 all the way round, contacts along every side, and its
 pin on the bottom side. The figure below shows ring_mirror_p1, where the ring
-on VSS encloses a PMOS mirror and its n-well.
+on VSS encloses a PMOS mirror and the n-wells of its two rows.
 
 .. figure:: figures/ring_mirror_p1.png
    :width: 100 %

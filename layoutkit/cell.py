@@ -19,6 +19,7 @@ class Cell:
         self.name = name
         self.top = self.layout.create_cell(name)
         self.pins = {}
+        self.wells = []
 
     # ---- Layers ---------------------------------------------------------------
 
@@ -95,6 +96,7 @@ class Cell:
         for net, shapes in other.pins.items():
             for layer, shape in shapes:
                 self.pins.setdefault(net, []).append((layer, shape.moved(x, y)))
+        self.wells += [(box.moved(x, y), net) for box, net in other.wells]
         self.top.flatten(-1, True)
 
     # ---- Output ---------------------------------------------------------------

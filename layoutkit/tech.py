@@ -59,6 +59,7 @@ LAYERS = {
     "met5":     (72, 20),
     "nsdm":     (93, 44),
     "psdm":     (94, 20),
+    "lvtn":     (125, 44),
     "capm":     (89, 44),
     "boundary": (235, 4),
 }
@@ -104,10 +105,15 @@ DNWELL_WIDTH = 3.0
 NWELL_ENCLOSE_DNWELL = 0.4
 DNWELL_ENCLOSE_NWELL_HOLE = 1.03
 
-# smallest drawn transistor of each model, from the kit's device table
+# smallest drawn transistor of each model, from the kit's device table, and
+# the threshold marker that the generator draws over its gates
 MOS = {
-    "nfet_01v8": {"lmin": 0.15, "wmin": 0.42, "well": None,    "implant": "nsdm", "tap": "ptap"},
-    "pfet_01v8": {"lmin": 0.15, "wmin": 0.42, "well": "nwell", "implant": "psdm", "tap": "ntap"},
+    "nfet_01v8":     {"lmin": 0.15, "wmin": 0.42, "well": None,    "implant": "nsdm",
+                      "tap": "ptap", "marker": None},
+    "pfet_01v8":     {"lmin": 0.15, "wmin": 0.42, "well": "nwell", "implant": "psdm",
+                      "tap": "ntap", "marker": None},
+    "pfet_01v8_lvt": {"lmin": 0.35, "wmin": 0.42, "well": "nwell", "implant": "psdm",
+                      "tap": "ntap", "marker": "lvtn"},
 }
 
 

@@ -34,7 +34,7 @@ def test_pair_shares_one_centroid(build, tmp_path):
     assert centroid.check(gds) == 0.0
 
     # A units sit at places 1 and 4 of six, so their centre is the row's middle
-    groups = centroid.groups_by_row(centroid.gates(gds))[0]
+    [groups] = centroid.groups_by_row(centroid.gates(gds)).values()
     x, y, area = groups[("GA", ("DA", "S"))]
     assert x == pytest.approx(FIRST + 2.5 * PITCH + UNIT / 2, abs=0.001)
     assert area == pytest.approx(4 * 0.5 * 2)
@@ -54,7 +54,8 @@ def test_planted_swap_is_caught(build, tmp_path):
     with pytest.raises(centroid.CentroidError, match="nm apart"):
         centroid.check(gds)
     # A moves to places 2 and 4 and B to 1 and 3, one pitch apart
-    spread = centroid.spread(centroid.groups_by_row(centroid.gates(gds))[0])
+    [groups] = centroid.groups_by_row(centroid.gates(gds)).values()
+    spread = centroid.spread(groups)
     assert spread == pytest.approx(PITCH, abs=0.001)
 
 

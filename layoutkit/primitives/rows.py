@@ -2,7 +2,9 @@
 # rows.py  Rows of transistor units with tracks, taps and straps
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+import math
+import string
+from dataclasses import dataclass, field, replace
 
 import klayout.db as kdb
 
@@ -21,6 +23,7 @@ STRAP_OFFSET = 1.00
 ROW_GAP = 0.60
 GATE_STRAP = 0.23        # metal1 from a gate contact up to its track
 LMIN_ROW = 0.25
+GROUPS = set(string.ascii_uppercase) - {"D"}
 
 
 @dataclass
@@ -47,6 +50,8 @@ class Row:
     bottom: float = 0.0
     top: float = 0.0
     placed: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
+    well: kdb.DBox = None
 
 
 # ---- Checks -----------------------------------------------------------------
@@ -73,13 +78,23 @@ def check_device(device, name):
     return model, finger
 
 
+def check_groups(letters):
+    if not letters:
+        raise LayoutError("a row needs at least one group of devices besides its dummies")
+    for label in letters:
+        if label not in GROUPS:
+            raise LayoutError(f"group {label!r} must be named by one capital letter other than D")
+
+
 def check_pattern(pattern, counts):
-    """A row pattern of A, B and D units whose A and B share one centroid."""
+    """A row pattern of group letters and D dummies whose groups share one centroid."""
     if not pattern:
         raise LayoutError("the pattern is empty")
-    letters = set(pattern)
-    if not letters <= {"A", "B", "D"}:
-        raise LayoutError(f"pattern {pattern!r} may hold only A, B and D")
+    groups = [label for label in counts if label != "D"]
+    check_groups(groups)
+    if not set(pattern) <= set(groups) | {"D"}:
+        names = ", ".join(sorted(groups))
+        raise LayoutError(f"pattern {pattern!r} may hold only {names} and D")
     if pattern[0] != "D" or pattern[-1] != "D":
         raise LayoutError(f"pattern {pattern!r} needs a dummy at each end")
     for label, count in counts.items():
@@ -87,14 +102,15 @@ def check_pattern(pattern, counts):
             raise LayoutError(f"pattern {pattern!r} has {pattern.count(label)} units {label}, "
                               f"the netlist gives {count}")
     centres = {}
-    for label in ("A", "B"):
+    for label in groups:
         places = [i for i, letter in enumerate(pattern) if letter == label]
         if not places:
             raise LayoutError(f"pattern {pattern!r} has no unit {label}")
         centres[label] = sum(places) / len(places)
-    if abs(centres["A"] - centres["B"]) > 1e-9:
-        raise LayoutError(f"pattern {pattern!r} is not common-centroid: A at "
-                          f"{centres['A']:g}, B at {centres['B']:g}")
+    first = centres[groups[0]]
+    if any(abs(centre - first) > 1e-9 for centre in centres.values()):
+        listed = ", ".join(f"{label} at {centre:g}" for label, centre in centres.items())
+        raise LayoutError(f"pattern {pattern!r} is not common-centroid: {listed}")
 
 
 # ---- Unit geometry ----------------------------------------------------------
@@ -123,10 +139,12 @@ def unit_cell(cell, unit):
 # ---- Rows -------------------------------------------------------------------
 
 TAP_SPAN = 20.0          # longest run of diffusion between two tap columns
+TAP_REACH = 12.0         # farthest a diffusion may lie from a tap column
 
 
-def tap_breaks(widths):
-    """Unit indices before which an inner tap column goes, placed symmetrically."""
+def tap_breaks(widths, labels=None):
+    """Unit indices before which an inner tap column goes, placed symmetrically.
+    In a row of equal units the columns also shift every group by one mean distance."""
     total = sum(widths) + UNIT_GAP * (len(widths) - 1)
     segments = max(1, int(-(-total // TAP_SPAN)))
     count = len(widths)
@@ -136,7 +154,79 @@ def tap_breaks(widths):
         if 0 < place < count:
             breaks.add(place)
             breaks.add(count - place)
-    return breaks
+    if labels is None or len({round(w, 6) for w in widths}) > 1 or _even_shift(breaks, labels):
+        return breaks
+
+    # A pattern that is not mirror-symmetric, such as one unit against two
+    # odd groups, loses its centroid under the usual columns, so the least
+    # set of symmetric columns that keeps it is searched for.
+    limit = max([TAP_SPAN] + [_span(widths[0], b - a)
+                              for a, b in zip([0] + sorted(breaks), sorted(breaks) + [count])])
+    found = _balanced_breaks(widths[0], labels, limit)
+    return found if found is not None else set(range(1, count))
+
+
+def _span(width, units):
+    return units * width + (units - 1) * UNIT_GAP
+
+
+def _group_shifts(breaks, labels):
+    """Columns to the left of each group's units, summed, with the group's size."""
+    shifts = {}
+    for index, label in enumerate(labels):
+        if label != "D":
+            total = shifts.setdefault(label, [0, 0])
+            total[0] += sum(1 for place in breaks if place <= index)
+            total[1] += 1
+    return shifts
+
+
+def _even_shift(breaks, labels):
+    shifts = list(_group_shifts(breaks, labels).values())
+    return all(shift * shifts[0][1] == shifts[0][0] * size for shift, size in shifts)
+
+
+def _balanced_breaks(width, labels, limit):
+    """Fewest symmetric columns that shift every group alike, no run over limit."""
+    count = len(labels)
+    groups = sorted(set(labels) - {"D"})
+    sizes = {g: labels.count(g) for g in groups}
+    scale = math.lcm(*sizes.values())
+
+    def offset(places):
+        shifts = _group_shifts(places, labels)
+        values = [shifts[g][0] * (scale // sizes[g]) for g in groups]
+        return tuple(value - values[0] for value in values[1:])
+
+    def add(first, second):
+        return tuple(a + b for a, b in zip(first, second))
+
+    # states by last column on the left half and offset: (columns, longest run, places)
+    zero = tuple(0 for _ in groups[1:])
+    states = {(0, zero): (0, 0.0, ())}
+    for place in range(1, count // 2 + 1):
+        pair = {place, count - place}
+        step = offset(pair)
+        for (last, shift), (columns, longest, places) in list(states.items()):
+            if last >= place or _span(width, place - last) > limit:
+                continue
+            key = (place, add(shift, step))
+            value = (columns + len(pair), max(longest, _span(width, place - last)),
+                     places + (place,))
+            if key not in states or value < states[key]:
+                states[key] = value
+
+    best = None
+    for (last, shift), (columns, longest, places) in states.items():
+        middle = count - 2 * last
+        if shift != zero or (middle > 0 and _span(width, middle) > limit):
+            continue
+        value = (columns, max(longest, _span(width, middle) if middle > 0 else 0.0), places)
+        if best is None or value < best:
+            best = value
+    if best is None:
+        return None
+    return {p for place in best[2] for p in (place, count - place)}
 
 
 def _tap(cell, row_model, x1, y1, x2, y2):
@@ -153,65 +243,126 @@ def _tap(cell, row_model, x1, y1, x2, y2):
     cell.box("met1", x1, y1, x2, y2)
 
 
-def draw_row(cell, units, bulk, y):
-    """Units left to right with the diffusion centred on y, between tap columns."""
+def source_drain_nets(units, bulk):
+    """Nets of the tracks below a row, in the order the units meet them."""
+    nets = []
+    for unit in units:
+        for net in (unit.source, unit.drain):
+            if net not in nets:
+                nets.append(net)
+    if bulk not in nets:
+        nets.append(bulk)
+    return nets
+
+
+def _strip(cell, x1, y1, x2, y2):
+    """Tap strip with contacts to local interconnect only, so metal1 may cross it."""
+    cell.box("tap", x1, y1, x2, y2)
+    route.cuts(cell, "licon", tech.LICON, tech.LICON_SPACE,
+               x1 + tech.TAP_LICON_ENCLOSURE, y1 + tech.TAP_LICON_ENCLOSURE,
+               x2 - tech.TAP_LICON_ENCLOSURE, y2 - tech.TAP_LICON_ENCLOSURE)
+    cell.box("li", x1, y1, x2, y2)
+
+
+def draw_row(cell, units, bulk, y, x=0.0):
+    """Units left to right with each diffusion centred on y, between tap columns
+    whose first one starts at x."""
     model = units[0].model
     if any(u.model != model for u in units):
         raise LayoutError("one row holds one device model")
     row = Row(units=units, bulk=bulk, model=model)
     placed = row.placed
+    marker = tech.MOS[model]["marker"]
+    markers = []
 
     # units, split by tap columns so that no diffusion is far from a tap
     drawn = [unit_cell(cell, unit) for unit in units]
     widths = [item[1].width() for item in drawn]
-    breaks = tap_breaks(widths)
+    breaks = tap_breaks(widths, [unit.label for unit in units])
     taps = []
-    x = tech.snap(TAP_WIDTH + TAP_GAP)
-    taps.append((0.0, TAP_WIDTH))
+    taps.append((tech.snap(x), tech.snap(x + TAP_WIDTH)))
+    cursor = tech.snap(x + TAP_WIDTH + TAP_GAP)
     for index, (unit, (child, diff, stripes, pads)) in enumerate(zip(units, drawn)):
         if index in breaks:
-            taps.append((tech.snap(x - UNIT_GAP + TAP_GAP),
-                         tech.snap(x - UNIT_GAP + TAP_GAP + TAP_WIDTH)))
-            x = tech.snap(x - UNIT_GAP + 2 * TAP_GAP + TAP_WIDTH)
-        dx = tech.snap(x - diff.left)
+            taps.append((tech.snap(cursor - UNIT_GAP + TAP_GAP),
+                         tech.snap(cursor - UNIT_GAP + TAP_GAP + TAP_WIDTH)))
+            cursor = tech.snap(cursor - UNIT_GAP + 2 * TAP_GAP + TAP_WIDTH)
+        dx = tech.snap(cursor - diff.left)
         dy = tech.snap(y - diff.center().y)
         cell.place(child, dx, dy)
-        moved = [s.moved(dx, dy) for s in stripes]
-        placed.append((unit, diff.moved(dx, dy), moved, [p.moved(dx, dy) for p in pads]))
-        x = tech.snap(dx + diff.right + UNIT_GAP)
-    end = tech.snap(x - UNIT_GAP + TAP_GAP)
+        moved_stripes = [s.moved(dx, dy) for s in stripes]
+        placed.append((unit, diff.moved(dx, dy), moved_stripes, [p.moved(dx, dy) for p in pads]))
+        if marker:
+            shape = kdb.Region(child.begin_shapes_rec(cell.layer(marker))).bbox()
+            if shape.empty():
+                raise LayoutError(f"generated {unit.model} has no {marker} marker")
+            markers.append(shape.to_dtype(tech.DBU).moved(dx, dy))
+        cursor = tech.snap(dx + diff.right + UNIT_GAP)
+    end = tech.snap(cursor - UNIT_GAP + TAP_GAP)
     taps.append((end, tech.snap(end + TAP_WIDTH)))
+    row.taps = taps
     diffs = [p[1] for p in placed]
-    bottom, top = diffs[0].bottom, diffs[0].top
+    bottom, top = min(d.bottom for d in diffs), max(d.top for d in diffs)
+
+    # The generator draws one threshold marker per unit. One box over all the
+    # row's units is added, so no gap between unit markers can fall under the
+    # marker's spacing rule, whatever the unit gap.
+    if markers:
+        cover = kdb.DBox()
+        for shape in markers:
+            cover += shape
+        cell.box(marker, cover.left, cover.bottom, cover.right, cover.top)
+
+    # A unit longer than the tap columns can serve, such as a long-channel
+    # device, gets a tap strip along its bottom joined to the columns beside it.
+    strips = [index for index, ((_, x2), (x3, _)) in enumerate(zip(taps, taps[1:]))
+              if (x3 - x2) / 2 > TAP_REACH]
+    strip_top = tech.snap(bottom - TAP_GAP)
+    strip_bottom = tech.snap(strip_top - TAP_WIDTH)
 
     # implants split halfway between each tap and its neighbouring units
     implant = tech.MOS[model]["implant"]
     tap_implant = "psdm" if implant == "nsdm" else "nsdm"
     enclosure = tech.IMPLANT_ENCLOSURE
     half_gap = TAP_GAP / 2
-    for index, (x1, x2) in enumerate(taps):
-        _tap(cell, model, x1, bottom, x2, top)
+
+    def tap_span(index):
+        x1, x2 = taps[index]
         left = x1 - enclosure if index == 0 else x1 - half_gap
         right = x2 + enclosure if index == len(taps) - 1 else x2 + half_gap
-        cell.box(tap_implant, tech.snap(left), bottom - enclosure, tech.snap(right), top + enclosure)
+        return tech.snap(left), tech.snap(right)
+
+    for index, (x1, x2) in enumerate(taps):
+        _tap(cell, model, x1, bottom, x2, top)
+        left, right = tap_span(index)
+        cell.box(tap_implant, left, bottom - enclosure, right, top + enclosure)
         if index + 1 < len(taps):
-            cell.box(implant, tech.snap(x2 + half_gap), bottom - enclosure,
+            lowest = bottom - half_gap if index in strips else bottom - enclosure
+            cell.box(implant, tech.snap(x2 + half_gap), tech.snap(lowest),
                      tech.snap(taps[index + 1][0] - half_gap), top + enclosure)
+    for index in strips:
+        (x1, x2), (x3, x4) = taps[index], taps[index + 1]
+        _strip(cell, x1, strip_bottom, x4, strip_top)
+        for column in (index, index + 1):
+            left, right = taps[column]
+            cell.box("tap", left, strip_top, right, bottom)
+            cell.box("li", left, strip_top, right, bottom)
+            left, right = tap_span(column)
+            cell.box(tap_implant, left, strip_bottom - enclosure, right, bottom)
+        cell.box(tap_implant, tap_span(index)[0], strip_bottom - enclosure,
+                 tap_span(index + 1)[1], tech.snap(strip_top + half_gap))
     tap_left, tap_right = taps[0], taps[-1]
     well = tech.MOS[model]["well"]
+    well_bottom = strip_bottom - tech.NWELL_ENCLOSE_NTAP if strips else \
+        bottom - tech.NWELL_ENCLOSE_PDIFF
     pad_top = max(p.top for item in placed for p in item[3])
 
     # source and drain tracks below, gate tracks above
-    sd_nets, gate_nets = [], []
-    for unit, _, stripes, pads in placed:
-        for index, _ in enumerate(stripes):
-            net = unit.source if index % 2 == 0 else unit.drain
-            if net not in sd_nets:
-                sd_nets.append(net)
+    sd_nets = source_drain_nets(units, bulk)
+    gate_nets = []
+    for unit in units:
         if unit.gate not in gate_nets:
             gate_nets.append(unit.gate)
-    if bulk not in sd_nets:
-        sd_nets.append(bulk)
     for index, net in enumerate(sd_nets):
         row.sd_tracks[net] = tech.snap(bottom - TRACK_OFFSET - index * TRACK_PITCH)
     for index, net in enumerate(gate_nets):
@@ -230,15 +381,15 @@ def draw_row(cell, units, bulk, y):
         for index, stripe in enumerate(stripes):
             net = unit.source if index % 2 == 0 else unit.drain
             track_y = row.sd_tracks[net]
-            x = tech.snap(stripe.center().x)
+            stripe_x = tech.snap(stripe.center().x)
             cell.box("met1", stripe.left, track_y - half, stripe.right, stripe.top)
-            route.via(cell, "met1", x, track_y)
+            route.via(cell, "met1", stripe_x, track_y)
         for pad in pads:
             track_y = row.gate_tracks[unit.gate]
-            x = tech.snap(pad.center().x)
-            cell.box("met1", tech.snap(x - GATE_STRAP / 2), pad.bottom,
-                     tech.snap(x + GATE_STRAP / 2), track_y + half)
-            route.via(cell, "met1", x, track_y)
+            pad_x = tech.snap(pad.center().x)
+            cell.box("met1", tech.snap(pad_x - GATE_STRAP / 2), pad.bottom,
+                     tech.snap(pad_x + GATE_STRAP / 2), track_y + half)
+            route.via(cell, "met1", pad_x, track_y)
     for x1, x2 in taps:
         track_y = row.sd_tracks[bulk]
         cell.box("met1", x1, track_y - half, x2, bottom)
@@ -248,18 +399,74 @@ def draw_row(cell, units, bulk, y):
     row.top = tech.snap(max(row.gate_tracks.values()) + half)
     if well:
         box = kdb.DBox(tech.snap(tap_left[0] - tech.NWELL_ENCLOSE_NTAP),
-                       tech.snap(bottom - tech.NWELL_ENCLOSE_PDIFF),
+                       tech.snap(well_bottom),
                        tech.snap(tap_right[1] + tech.NWELL_ENCLOSE_NTAP),
                        tech.snap(top + tech.NWELL_ENCLOSE_PDIFF))
-        # one well over the generator's own wells and any row drawn before,
-        # so that no notch is left between units or rows
-        box += cell.region(well).bbox().to_dtype(tech.DBU)
-        cell.box(well, box.left, box.bottom, box.right, box.top)
+        row.well = _merge_well(cell, well, box, bulk)
     return row
 
 
-def connect(cell, rows, ports):
-    """Straps on metal3 for nets on more than one track, and a pin for each port."""
+def _merge_well(cell, layer, box, net):
+    """Draw a row's well as one box over every well within the kit's spacing."""
+    # Growing the box can bring it near further wells, so it grows until it
+    # takes in no more. Wells farther away stay apart and keep their own nets.
+    reach = round(tech.NWELL_SPACE / tech.DBU) - 1
+    wells = cell.region(layer)
+    while True:
+        probe = kdb.Region(box.to_itype(tech.DBU)).sized(reach)
+        grown = box.dup()
+        for polygon in wells.interacting(probe).each():
+            grown += polygon.bbox().to_dtype(tech.DBU)
+        if grown == box:
+            break
+        box = grown
+
+    spacing = tech.NWELL_SPACE - tech.DBU
+    near = box.enlarged(spacing, spacing)
+    for other, other_net in cell.wells:
+        if other_net != net and near.touches(other):
+            raise LayoutError(f"the {layer} of a row on {net} would come within "
+                              f"{tech.NWELL_SPACE} um of the {layer} on {other_net}")
+    cell.box(layer, box.left, box.bottom, box.right, box.top)
+    cell.wells.append((box, net))
+    return box
+
+
+def place_row(cell, units, bulk, x=0.0, y=0.0):
+    """A row whose first tap column starts at x and whose lowest track edge is at y."""
+    height = max(unit_cell(cell, unit)[1].height() for unit in units)
+    tracks = len(source_drain_nets(units, bulk))
+    centre = tech.snap(y + height / 2 + TRACK_OFFSET + (tracks - 1) * TRACK_PITCH
+                       + TRACK_WIDTH / 2)
+    return draw_row(cell, units, bulk, centre, x)
+
+
+def moved(row, dx, dy):
+    """Copy of a row's record with every coordinate shifted; nothing is drawn."""
+    if not (tech.on_grid(dx) and tech.on_grid(dy)):
+        raise LayoutError(f"row moved off grid by ({dx}, {dy})")
+
+    def shift_x(value):
+        return tech.snap(value + dx)
+
+    def shift_y(value):
+        return tech.snap(value + dy)
+
+    placed = [(unit, diff.moved(dx, dy), [s.moved(dx, dy) for s in stripes],
+               [p.moved(dx, dy) for p in pads])
+              for unit, diff, stripes, pads in row.placed]
+    return replace(row, units=list(row.units),
+                   sd_tracks={net: shift_y(y) for net, y in row.sd_tracks.items()},
+                   gate_tracks={net: shift_y(y) for net, y in row.gate_tracks.items()},
+                   left=shift_x(row.left), right=shift_x(row.right),
+                   bottom=shift_y(row.bottom), top=shift_y(row.top), placed=placed,
+                   taps=[(shift_x(x1), shift_x(x2)) for x1, x2 in row.taps],
+                   well=row.well.moved(dx, dy) if row.well is not None else None)
+
+
+def connect(cell, rows, ports, left=None):
+    """Straps on metal3 for nets on more than one track, and a pin for each port.
+    The first strap column stands at left, one offset left of the rows by default."""
     tracks = {}
     for row in rows:
         for net, y in list(row.sd_tracks.items()) + list(row.gate_tracks.items()):
@@ -269,24 +476,37 @@ def connect(cell, rows, ports):
     if missing:
         raise LayoutError(f"ports {', '.join(missing)} reach no device of the layout")
 
-    left = min(row.left for row in rows)
+    if left is None:
+        left = min(row.left for row in rows) - STRAP_OFFSET
     bottom = min(row.bottom for row in rows)
     top = max(row.top for row in rows)
     half = TRACK_WIDTH / 2
     columns = {}
     for index, net in enumerate(strapped):
-        x = tech.snap(left - STRAP_OFFSET - index * STRAP_PITCH)
-        columns[net] = x
-        route.vwire(cell, "met3", x, bottom, top, STRAP_WIDTH)
+        columns[net] = tech.snap(left - index * STRAP_PITCH)
+
+    # a feed from a strap to its row must not cross another row
+    margin = half + tech.SPACE["met2"]
     for net, column in columns.items():
+        for row, y in tracks[net]:
+            start, stop = sorted((column - STRAP_WIDTH / 2, row.left))
+            for other in rows:
+                if other is row or not other.bottom - margin < y < other.top + margin:
+                    continue
+                if other.left < stop + tech.SPACE["met2"] and start < other.right:
+                    raise LayoutError(f"the metal2 feed of {net} at y = {y:g} um would cross "
+                                      f"the row from x = {other.left:g} um")
+
+    for net, column in columns.items():
+        route.vwire(cell, "met3", column, bottom, top, STRAP_WIDTH)
         for row, y in tracks[net]:
             route.hwire(cell, "met2", y, column - 0.2, row.left, TRACK_WIDTH)
             route.via(cell, "met2", column, y)
 
     for net in ports:
         if net in columns:
-            x = columns[net]
-            cell.pin(net, "met3", x - STRAP_WIDTH / 2, bottom, x + STRAP_WIDTH / 2, top)
+            column = columns[net]
+            cell.pin(net, "met3", column - STRAP_WIDTH / 2, bottom, column + STRAP_WIDTH / 2, top)
         else:
             row, y = tracks[net][0]
             cell.pin(net, "met2", row.left, y - half, row.right, y + half)
