@@ -136,10 +136,11 @@ def test_row_tracks(build):
     assert row.bottom == pytest.approx(below[-1] - rows.TRACK_WIDTH / 2)
     assert row.top == pytest.approx(above[-1] + rows.TRACK_WIDTH / 2)
 
-    # segments at one pitch, centred on y, between the tap columns
+    # segments at one pitch on one centre line, lowest track edge at y, between the tap columns
     polys = [item[1] for item in row.placed]
     assert row.left == pytest.approx(1.0)
-    assert all(p.center().y == pytest.approx(5.0) for p in polys)
+    assert row.bottom == pytest.approx(5.0)
+    assert all(p.center().y == pytest.approx(polys[0].center().y) for p in polys)
     steps = {round(b.left - a.left, 6) for a, b in zip(polys, polys[1:])}
     assert steps == {round(0.69 + resistor.SEGMENT_GAP, 6)}
     assert polys[0].left - row.left == pytest.approx(resistor.TAP_WIDTH + resistor.TAP_GAP)

@@ -266,12 +266,13 @@ def test_moved_shifts_every_field():
                    left=0.0, right=5.0, bottom=-1.66, top=2.16,
                    placed=[(unit, kdb.DBox(1, 0, 2, 1), [kdb.DBox(1, 0, 1.2, 1)],
                             [kdb.DBox(1.3, 1.2, 1.6, 1.5)])],
-                   taps=[(0.0, 0.41), (4.59, 5.0)], well=kdb.DBox(-0.18, -0.18, 5.18, 1.18))
+                   taps=[(0.0, 0.41), (4.59, 5.0)], well=kdb.DBox(-0.18, -0.18, 5.18, 1.18),
+                   ends={"S": 2.5, "X": 1.7, "G": 1.9})
     shifted = rows.moved(row, 1.0, -2.0)
 
     names = {f.name for f in dataclasses.fields(rows.Row)}
     assert names == {"units", "bulk", "model", "sd_tracks", "gate_tracks", "left", "right",
-                     "bottom", "top", "placed", "taps", "well"}
+                     "bottom", "top", "placed", "taps", "well", "ends"}
     assert (shifted.units, shifted.bulk, shifted.model) == ([unit], "VSS", "nfet_01v8")
     assert shifted.sd_tracks == {"S": -3.0, "X": -3.5} and shifted.gate_tracks == {"G": 0.0}
     assert (shifted.left, shifted.right, shifted.bottom, shifted.top) == (1.0, 6.0, -3.66, 0.16)
@@ -280,6 +281,7 @@ def test_moved_shifts_every_field():
     assert pads == [kdb.DBox(2.3, -0.8, 2.6, -0.5)]
     assert shifted.taps == [(1.0, 1.41), (5.59, 6.0)]
     assert shifted.well == kdb.DBox(0.82, -2.18, 6.18, -0.82)
+    assert shifted.ends == {"S": 3.5, "X": 2.7, "G": 2.9}
     # the original is left as it was
     assert row.left == 0.0 and row.sd_tracks["S"] == -1.0 and row.placed[0][1].left == 1
     with pytest.raises(LayoutError, match="off grid"):
@@ -309,3 +311,37 @@ def test_connect_rows_of_two_primitives(build):
     right = pair.place(layout, PAIR, "pair_case", "DABBAD", x=tech.snap(left[0].right + 5.0))
     with pytest.raises(LayoutError, match="would cross the row"):
         rows.connect(layout, left + right, ["S"])
+
+
+def test_tracks_end_at_their_last_via(build):
+    layout = Cell("trimmed")
+    [row] = pair.place(layout, PAIR, "pair_case", "DABBAD")
+    stripes = {net: [] for net in ("DA", "DB")}
+    for unit, _, unit_stripes, _ in row.placed:
+        for index, stripe in enumerate(unit_stripes):
+            net = unit.source if index % 2 == 0 else unit.drain
+            if net in stripes:
+                stripes[net].append(stripe.right)
+    # DB is drained by the middle units only, DA also by the fourth
+    assert row.ends["DB"] == pytest.approx(max(stripes["DB"]))
+    assert row.ends["DA"] == pytest.approx(max(stripes["DA"]))
+    assert row.ends["DB"] < row.ends["DA"] < row.right
+    assert row.ends["VSS"] == pytest.approx(row.right)
+    met2 = layout.region("met2")
+    y = row.sd_tracks["DB"]
+    probe = kdb.DBox(row.ends["DB"] + 0.3, y - 0.01, row.ends["DB"] + 0.31, y + 0.01)
+    assert (met2 & kdb.Region(probe.to_itype(tech.DBU))).is_empty()
+
+
+def test_strap_spans_only_its_own_tracks(build):
+    layout = Cell("spans")
+    first = pair.place(layout, PAIR, "pair_case", "DABBAD")
+    second = pair.place(layout, PAIR, "pair_case", "DABBAD", y=first[0].top + 2.0)
+    columns = rows.connect(layout, first + second, ["S", "VSS"])
+    net = "GA"
+    low = min(row.gate_tracks[net] for row in first + second) - rows.STRAP_END
+    high = max(row.gate_tracks[net] for row in first + second) + rows.STRAP_END
+    strap = kdb.DBox(columns[net] - 0.01, low - 1.0, columns[net] + 0.01, high + 1.0)
+    found = (layout.region("met3") & kdb.Region(strap.to_itype(tech.DBU))).bbox().to_dtype(tech.DBU)
+    assert found.bottom == pytest.approx(tech.snap(low))
+    assert found.top == pytest.approx(tech.snap(high))

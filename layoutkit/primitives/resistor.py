@@ -294,9 +294,11 @@ def draw_row(cell, segments, body, x=0.0, y=0.0):
 
 
 def place(layout, netlist_path, cell, pattern, groups, dummy, x=0.0, y=0.0, kit=tech.KIT):
-    """One row of the resistors' segments in a layout cell, from x on and centred on y."""
+    """One row of the resistors' segments in a layout cell, from x on, with its
+    lowest track edge at y as the transistor rows have."""
     _, body, segments = plan(netlist_path, cell, pattern, groups, dummy, kit)
-    return [draw_row(layout, segments, body, x, y)]
+    probe = draw_row(Cell(cell + "_probe"), segments, body, x, 0.0)
+    return [draw_row(layout, segments, body, x, tech.snap(y - probe.bottom))]
 
 
 def draw(netlist_path, cell, pattern, groups, dummy, kit=tech.KIT, name=None):

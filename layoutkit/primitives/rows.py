@@ -20,9 +20,11 @@ TRACK_WIDTH = 0.32
 STRAP_PITCH = 0.80
 STRAP_WIDTH = 0.40
 STRAP_OFFSET = 1.00
+STRAP_END = 0.40         # strap beyond its outermost via, for the landing and area
 ROW_GAP = 0.60
 GATE_STRAP = 0.23        # metal1 from a gate contact up to its track
 LMIN_ROW = 0.25
+VIA_HALF = 0.185         # half the metal1 to metal2 via landing
 GROUPS = set(string.ascii_uppercase) - {"D"}
 
 
@@ -52,6 +54,7 @@ class Row:
     placed: list = field(default_factory=list)
     taps: list = field(default_factory=list)
     well: kdb.DBox = None
+    ends: dict = field(default_factory=dict)
 
 
 # ---- Checks -----------------------------------------------------------------
@@ -371,10 +374,21 @@ def draw_row(cell, units, bulk, y, x=0.0):
     row.left = tech.snap(tap_left[0])
     row.right = tech.snap(tap_right[1])
     half = TRACK_WIDTH / 2
-    for net, track_y in row.sd_tracks.items():
-        route.hwire(cell, "met2", track_y, row.left, row.right, TRACK_WIDTH)
-    for net, track_y in row.gate_tracks.items():
-        route.hwire(cell, "met2", track_y, row.left, row.right, TRACK_WIDTH)
+
+    # Each track runs from the row's left end, where its feed leaves, to its
+    # last via only, which keeps the wiring capacitance of every net down.
+    reach = {}
+    for unit, _, stripes, pads in placed:
+        for index, stripe in enumerate(stripes):
+            net = unit.source if index % 2 == 0 else unit.drain
+            reach[net] = max(reach.get(net, row.left), stripe.right)
+        for pad in pads:
+            reach[unit.gate] = max(reach.get(unit.gate, row.left),
+                                   tech.snap(pad.center().x) + VIA_HALF)
+    reach[bulk] = row.right
+    for net, track_y in list(row.sd_tracks.items()) + list(row.gate_tracks.items()):
+        row.ends[net] = tech.snap(max(reach[net], row.left + 2 * VIA_HALF))
+        route.hwire(cell, "met2", track_y, row.left, row.ends[net], TRACK_WIDTH)
 
     # stripes down to their tracks, gate pads up to theirs
     for unit, _, stripes, pads in placed:
@@ -461,7 +475,8 @@ def moved(row, dx, dy):
                    left=shift_x(row.left), right=shift_x(row.right),
                    bottom=shift_y(row.bottom), top=shift_y(row.top), placed=placed,
                    taps=[(shift_x(x1), shift_x(x2)) for x1, x2 in row.taps],
-                   well=row.well.moved(dx, dy) if row.well is not None else None)
+                   well=row.well.moved(dx, dy) if row.well is not None else None,
+                   ends={net: shift_x(x) for net, x in row.ends.items()})
 
 
 def connect(cell, rows, ports, left=None):
@@ -497,8 +512,13 @@ def connect(cell, rows, ports, left=None):
                     raise LayoutError(f"the metal2 feed of {net} at y = {y:g} um would cross "
                                       f"the row from x = {other.left:g} um")
 
+    # each strap spans only the tracks of its own net
+    spans = {}
     for net, column in columns.items():
-        route.vwire(cell, "met3", column, bottom, top, STRAP_WIDTH)
+        low = tech.snap(min(y for _, y in tracks[net]) - STRAP_END)
+        high = tech.snap(max(y for _, y in tracks[net]) + STRAP_END)
+        spans[net] = (low, high)
+        route.vwire(cell, "met3", column, low, high, STRAP_WIDTH)
         for row, y in tracks[net]:
             route.hwire(cell, "met2", y, column - 0.2, row.left, TRACK_WIDTH)
             route.via(cell, "met2", column, y)
@@ -506,8 +526,9 @@ def connect(cell, rows, ports, left=None):
     for net in ports:
         if net in columns:
             column = columns[net]
-            cell.pin(net, "met3", column - STRAP_WIDTH / 2, bottom, column + STRAP_WIDTH / 2, top)
+            low, high = spans[net]
+            cell.pin(net, "met3", column - STRAP_WIDTH / 2, low, column + STRAP_WIDTH / 2, high)
         else:
             row, y = tracks[net][0]
-            cell.pin(net, "met2", row.left, y - half, row.right, y + half)
+            cell.pin(net, "met2", row.left, y - half, row.ends.get(net, row.right), y + half)
     return columns
