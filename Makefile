@@ -24,7 +24,7 @@ BLOCKS   := $(shell $(PYTHON) -c 'from layoutkit.blocks import BLOCKS; print(*BL
 ifeq ($(strip $(BLOCKS)),)
 $(error no block list: layoutkit.blocks cannot be imported with $(PYTHON))
 endif
-BENCHES  := ota_ac ota_startup
+BENCHES  := ota_ac ota_startup ota_op
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice)
 BENCH_FILES   := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
@@ -65,7 +65,7 @@ layouts: $(NETLIST_FILES)
 
 # every matched pair of device groups must share one centroid on the GDS
 centroids: layouts
-	$(PYTHON) -m layoutkit.checks.centroid $(CELLS:%=$(LAYOUTS)/%.gds)
+	$(PYTHON) -m layoutkit.checks.centroid $(CELLS:%=$(LAYOUTS)/%.gds) $(BLOCKS:%=$(LAYOUTS)/%.gds)
 
 # datasheet pictures, committed with this rule as their generator
 PICTURES := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1
