@@ -16,6 +16,10 @@ XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 XSCHEM_TB := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
              --tcl 'set undo_type memory'
 
+# schematic pictures on a light background
+XSCHEM_SVG := HOME=$(XHOME) xschem -q -x --rcfile xschem/xschemrc \
+              --tcl 'set undo_type memory; set dark_colorscheme 0' --svg
+
 CELLS    := $(shell $(PYTHON) -c 'from layoutkit.library import CELLS; print(*CELLS)')
 ifeq ($(strip $(CELLS)),)
 $(error no cell list: layoutkit.library cannot be imported with $(PYTHON))
@@ -28,7 +32,7 @@ BENCHES  := ota_ac ota_startup ota_op
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice)
 BENCH_FILES   := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all netlists benches views layouts centroids pictures signoff signoff-primitives signoff-integrator test unit clean
+.PHONY: all netlists benches views layouts centroids pictures crossings signoff signoff-primitives signoff-integrator test unit clean
 
 all: signoff
 
@@ -68,9 +72,14 @@ centroids: layouts
 	$(PYTHON) -m layoutkit.checks.centroid $(CELLS:%=$(LAYOUTS)/%.gds) $(BLOCKS:%=$(LAYOUTS)/%.gds)
 
 # datasheet pictures, committed with this rule as their generator
-PICTURES := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1
+PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 ota
+SCHEMATICS := ota_core ota_bias
 pictures: layouts
 	$(PYTHON) -m layoutkit.render doc/figures $(PICTURES:%=$(LAYOUTS)/%.gds)
+	@mkdir -p $(XHOME)/.xschem
+	for name in $(SCHEMATICS); do \
+	  $(XSCHEM_SVG) --plotfile $(abspath doc/figures)/$$name.svg xschem/$$name.sch || exit 1; \
+	done
 
 # ---- Sign-off ---------------------------------------------------------------
 
@@ -83,6 +92,23 @@ signoff-primitives:
 
 signoff-integrator: benches
 	signoff run signoff/integrator.toml
+
+# ---- Crossings --------------------------------------------------------------
+
+# Run once outside CI: the OTA's benches at the sign-off corners and at the
+# crossings of the operating range, on the extracted netlist (the operating
+# point on the schematic, where device names are kept).
+CORNERS := tt ss_hot ff_cold ss_lowrc_125 ss_cold_1v62 ff_hot_1v62 ff_highrc_cold
+crossings: benches layouts
+	@mkdir -p $(BUILD)/crossings
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/crossings.toml ota_ac --corner $$corner > $(BUILD)/crossings/ota_ac_$$corner.txt || exit 1; \
+	  signoff sim signoff/crossings.toml ota_startup --corner $$corner > $(BUILD)/crossings/ota_startup_$$corner.txt || exit 1; \
+	  signoff sim signoff/crossings.toml ota_op --schematic --corner $$corner > $(BUILD)/crossings/ota_op_$$corner.txt || exit 1; \
+	  cp $(BUILD)/signoff/crossings.sim.ota_op/spec/ota_op/$$corner/run.log $(BUILD)/crossings/ota_op_$$corner.log; \
+	done
+	grep -h '^ota_' $(BUILD)/crossings/*.txt
+	grep -h '_headroom_mv' $(BUILD)/crossings/ota_op_*.log
 
 # ---- Tests ------------------------------------------------------------------
 

@@ -12,9 +12,8 @@ findings are given in *Design review of the first-integrator plan*, one
 section for each ID, and every fix has been folded into the section of the
 plan that it changes. No requirement was eased. This document keeps, for each
 finding, the failing case, its severity, the fix and the test or run that
-covers it. Only the library core and the transistor primitives exist at this
-stage (interdigitated pairs, cascode mirrors, p-tap guard rings and deep-n-well
-rings), so nothing of the integrator is built yet.
+covers it. Of the integrator, only the OTA with its bias cell is built so
+far, so the entries for the other blocks are marked "Not built yet".
 
 1 Findings of the design review
 ===============================
@@ -50,8 +49,10 @@ The eleven findings of the design review are listed in the following table.
      - high
      - An ideal servo on CMC holds the outputs, a level-shifted DC feedback
        holds the inputs at VCMI, and the bench prints the input common mode.
-     - Not built yet. The ``ota_ac`` bench test, where a copy of the bench
-       without level shift must fail its input common-mode row (OTA).
+     - The ``ota_ac`` bench and the row ``ota_input_common_mode`` (within
+       20 mV of VCMI, 0.0 mV at every corner). ``tests/test_benches.py``
+       runs a copy of the bench with plain feedback from the outputs, which
+       misses that row by 450 mV.
    * - DR-03
      - Device voltage rule fails by construction at the bootstrap
      - The main switch gate sits near Vin + VDD (up to 3.2 V at 1.98 V)
@@ -121,7 +122,10 @@ The eleven findings of the design review are listed in the following table.
      - Replica devices bias the cascode gates, every stack is sized for 0.7
        to 1.9 times nominal current, and the 73 dB gain-boost trigger is
        judged there.
-     - Not built yet. A project row at this crossing (OTA).
+     - The crossing is a fourth sign-off corner, ``ss_lowrc_125``, so every
+       row holds there, and the row ``ota_gain_crossing`` holds the OTA's
+       gain to 73 dB (76.2 dB measured, with 1.9 times the tt current).
+       The swing at 1.62 V in the same crossing is SR-03, still open.
    * - DR-10
      - VCMO at VDD/2 makes PSRR a copy of gain
      - A string from VDD to VSS puts each output at VDD/2, a gain of 0.5

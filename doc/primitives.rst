@@ -26,13 +26,17 @@ and Magic's full rules), LVS and extraction clean on all 16 cells.
 
 A row holds units side by side, with 0.34 um of field between diffusions. A
 unit is one generated device with an even number of fingers, so it has a
-source strip at each end and its gate contacts at the top only. A row holds one
-device model, and it starts and ends with a dummy whose terminals all sit on
-the bulk net. In a matched row every unit, dummies included, has the same size.
-An unmatched row holds groups of their own sizes, such as a replica device
-beside start-up devices, and its dummies take the size of the dummy instance.
-Every diffusion is centred on the row's axis, and the tap columns, implants and
-tracks follow the tallest unit.
+source strip at each end and its gate contacts at the top only. Under 0.26 um
+the generator would place the gate contacts of alternate fingers at the
+bottom, so a shorter unit is generated without gate contacts, and one poly
+strap above the diffusion joins its fingers to a single contact stack in the
+middle, drawn as the generator draws a gate contact at longer lengths. A row
+holds one device model, and it starts and ends with a dummy whose terminals
+all sit on the bulk net. In a matched row every unit, dummies included, has
+the same size. An unmatched row holds groups of their own sizes, such as a
+replica device beside start-up devices, and its dummies take the size of the
+dummy instance. Every diffusion is centred on the row's axis, and the tap
+columns, implants and tracks follow the tallest unit.
 
 Source and drain strips drop on metal1 to one metal2 track for each net below
 the row, and gate contacts rise to one metal2 track for each gate net above it.
@@ -122,8 +126,6 @@ The following table lists what is refused and why.
    * - a finger width under 0.42 um, or a length under 0.15 um (0.35 um for
        pfet_01v8_lvt)
      - the kit's minimum for the model
-   * - a length under 0.25 um
-     - gate contacts of neighbouring fingers collide
    * - an odd or zero finger count
      - a unit needs a source strip at each end
    * - an instance missing from the netlist, or named twice

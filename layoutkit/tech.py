@@ -46,6 +46,7 @@ LAYERS = {
     "tap":      (65, 44),
     "poly":     (66, 20),
     "licon":    (66, 44),
+    "npc":      (95, 20),
     "li":       (67, 20),
     "mcon":     (67, 44),
     "met1":     (68, 20),
@@ -91,6 +92,9 @@ LICON = 0.17
 LICON_SPACE = 0.17
 TAP_LICON_ENCLOSURE = 0.12
 LI_LICON_ENCLOSURE = 0.08
+POLY_LICON_ENCLOSURE = 0.08
+NPC_LICON_ENCLOSURE = 0.10
+MET1_MCON_ENCLOSURE = (0.06, 0.03)   # along a gate pad, across it
 TAP_WIDTH_MIN = 0.15
 DIFF_SPACE = 0.27
 IMPLANT_ENCLOSURE = 0.125
@@ -105,15 +109,16 @@ DNWELL_WIDTH = 3.0
 NWELL_ENCLOSE_DNWELL = 0.4
 DNWELL_ENCLOSE_NWELL_HOLE = 1.03
 
-# smallest drawn transistor of each model, from the kit's device table, and
-# the threshold marker that the generator draws over its gates
+# smallest drawn transistor of each model, from the kit's device table, the
+# threshold marker that the generator draws over its gates, and the
+# generator's distance from the diffusion edge to a gate contact's centre
 MOS = {
     "nfet_01v8":     {"lmin": 0.15, "wmin": 0.42, "well": None,    "implant": "nsdm",
-                      "tap": "ptap", "marker": None},
+                      "tap": "ptap", "marker": None,   "gate_contact": 0.275},
     "pfet_01v8":     {"lmin": 0.15, "wmin": 0.42, "well": "nwell", "implant": "psdm",
-                      "tap": "ntap", "marker": None},
+                      "tap": "ntap", "marker": None,   "gate_contact": 0.32},
     "pfet_01v8_lvt": {"lmin": 0.35, "wmin": 0.42, "well": "nwell", "implant": "psdm",
-                      "tap": "ntap", "marker": "lvtn"},
+                      "tap": "ntap", "marker": "lvtn", "gate_contact": 0.32},
 }
 
 

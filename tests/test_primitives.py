@@ -33,7 +33,8 @@ def test_pair_plan_accepts_the_case(build):
     ("L=0.5 W=4", "L=0.502 W=4", "off the 0.005 um grid"),
     ("W=4 nf=2 m=2\nXMB", "W=0.82 nf=2 m=2\nXMB", "finger width = 0.41 um is under"),
     ("L=0.5 W=4 nf=2 m=2\nXMB", "L=0.145 W=4 nf=2 m=2\nXMB", "length = 0.145 um is under"),
-    ("L=0.5 W=4 nf=2 m=2\nXMB", "L=0.245 W=4 nf=2 m=2\nXMB", "collide"),
+    ("L=0.5 W=4 nf=2 m=2\nXMB", "L=0.1 W=4 nf=2 m=2\nXMB",
+     "length = 0.1 um is under the kit's minimum of 0.15 um"),
     ("W=4 nf=2 m=2\nXMB", "W=6 nf=3 m=2\nXMB", "finger count 3 is odd"),
     ("W=4 nf=2 m=2\nXMB", "W=4 nf=0 m=2\nXMB", "finger count 0"),
     ("XMD VSS VSS VSS VSS", "XMD VSS S VSS VSS", "dummy MD"),
@@ -45,7 +46,8 @@ def test_pair_refuses_sizes(build, case, old, new, message):
     refuse(build, message, pair.draw, path, "pair_case", "DABBAD")
 
 
-@pytest.mark.parametrize("old, new", [("L=0.5", "L=0.25"), ("W=4", "W=0.84")])
+@pytest.mark.parametrize("old, new", [("L=0.5", "L=0.15"), ("L=0.5", "L=0.25"),
+                                      ("W=4", "W=0.84")])
 def test_pair_plan_accepts_the_limits(build, case, old, new):
     pair.plan(case("pair_case.spice", (old, new)), "pair_case", "DABBAD")
     assert written(build) == []

@@ -17,6 +17,7 @@ from layoutkit.tech import LayoutError
 ROW = CASES / "row_case.spice"
 LVT = CASES / "lvt_mirror_case.spice"
 PAIR = CASES / "pair_case.spice"
+MIRROR = CASES / "mirror_case.spice"
 ODD = CASES / "odd_mirror_case.spice"
 
 FOUR = {"A": "MA", "B": "MB", "C": "MC", "E": "ME"}
@@ -138,6 +139,68 @@ def test_long_lvt_unit_keeps_near_a_tap(build):
     assert (layout.region("diff") - layout.region("tap").sized(reach)).is_empty()
     [well] = boxes(layout, "nwell")
     assert well.bottom <= layout.region("tap").bbox().to_dtype(tech.DBU).bottom - 0.18
+
+
+# ---- Short units --------------------------------------------------------------
+
+def poly_contacts(layout):
+    return layout.region("licon") & layout.region("poly")
+
+
+def test_short_pair_has_one_gate_pad_per_unit(build, case):
+    path = case("pair_case.spice", ("L=0.5", "L=0.15"))
+    layout = pair.draw(path, "pair_case", "DABBAD")
+    [row] = pair.place(Cell("placed"), path, "pair_case", "DABBAD")
+    assert all(unit.l == 0.15 and len(pads) == 1 for unit, _, _, pads in row.placed)
+
+    # one strap joins the fingers of each unit, one contact lands on it
+    assert layout.region("poly").count() == 6
+    assert poly_contacts(layout).count() == 6
+    assert (poly_contacts(layout) - layout.region("npc").sized(-100)).is_empty()
+    diff_top = layout.region("diff").bbox().top
+    assert min(p.bbox().bottom for p in poly_contacts(layout).each()) > diff_top
+    assert set(row.gate_tracks) == {"GA", "GB", "VSS"}
+
+
+def test_short_mirror_has_one_gate_pad_per_unit(build, case):
+    path = case("mirror_case.spice", ("L=2", "L=0.15"), ("L=1.5", "L=0.15"))
+    layout = Cell("short")
+    placed = mirror.place(layout, path, "mirror_case", "DBABBABD")
+    assert len(placed) == 2
+    for row in placed:
+        assert all(unit.l == 0.15 and len(pads) == 1 for unit, _, _, pads in row.placed)
+        for unit, _, stripes, pads in row.placed:
+            assert len(stripes) == unit.nf + 1
+            assert pads[0].bottom > min(stripe.top for stripe in stripes)
+    assert poly_contacts(layout).count() == 2 * 8
+    assert placed[1].bottom == pytest.approx(placed[0].top + rows.ROW_GAP)
+
+
+def test_length_under_the_kit_minimum_refused(build, case):
+    path = case("mirror_case.spice", ("XMDC VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.5",
+                                      "XMDC VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.14"))
+    refuse(build, "MDC length = 0.14 um is under the kit's minimum of 0.15 um", mirror.draw,
+           path, "mirror_case", "DBABBABD")
+
+
+def test_lvt_accepted_at_its_minimum(build, case):
+    path = case("lvt_mirror_case.spice", ("_lvt L=1", "_lvt L=0.35"))
+    layout = Cell("lvt")
+    _, upper = mirror.place(layout, path, "lvt_mirror_case", "DBCACBD", groups=CASCODED)
+    assert {unit.l for unit in upper.units} == {0.35}
+    assert all(len(pads) == unit.nf for unit, _, _, pads in upper.placed)
+    assert layout.region("lvtn").count() == 1
+
+
+def test_short_pmos_strap_reaches_its_fingers(build, case):
+    # PMOS gate contacts sit higher than NMOS ones, above the finger ends
+    path = case("lvt_mirror_case.spice", ("01v8 L=2", "01v8 L=0.15"))
+    layout = Cell("pmos")
+    [row] = mirror.place(layout, path, "lvt_mirror_case", "DBCACBD", groups=PLAIN,
+                         dummies=("MD", None))
+    assert all(unit.l == 0.15 and len(pads) == 1 for unit, _, _, pads in row.placed)
+    assert layout.region("poly").count() == 7
+    assert poly_contacts(layout).count() == 7
 
 
 # ---- Mirror -----------------------------------------------------------------

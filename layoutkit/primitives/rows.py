@@ -23,7 +23,7 @@ STRAP_OFFSET = 1.00
 STRAP_END = 0.40         # strap beyond its outermost via, for the landing and area
 ROW_GAP = 0.60
 GATE_STRAP = 0.23        # metal1 from a gate contact up to its track
-LMIN_ROW = 0.25
+INTERLEAVE_LENGTH = 0.26  # under it the generator interleaves gate contacts
 VIA_HALF = 0.185         # half the metal1 to metal2 via landing
 GROUPS = set(string.ascii_uppercase) - {"D"}
 
@@ -73,9 +73,6 @@ def check_device(device, name):
     if not tech.on_grid(finger, 2 * tech.GRID):
         raise LayoutError(f"{name}: finger width {finger} um is not a multiple of "
                           f"{2 * tech.GRID} um, so the diffusion edge would be off grid")
-    if device.l < LMIN_ROW:
-        raise LayoutError(f"{name}: length {device.l} um is under {LMIN_ROW} um, where the "
-                          "gate contacts of neighbouring fingers collide")
     if device.m < 1:
         raise LayoutError(f"{name}: multiplier {device.m} must be at least 1")
     return model, finger
@@ -118,12 +115,23 @@ def check_pattern(pattern, counts):
 
 # ---- Unit geometry ----------------------------------------------------------
 
+def short_gate(unit):
+    """A unit whose fingers share one strapped gate contact."""
+    return unit.l < INTERLEAVE_LENGTH - 1e-9
+
+
 def unit_cell(cell, unit):
-    gds = magic.device(unit.model, w=unit.w, l=unit.l, nf=unit.nf, m=1, guard=0,
-                       topc=1, botc=0, full_metal=1, viasrc=100, viadrn=100, viagate=100)
+    # Under min_allc the generator puts the gate contacts of alternate fingers
+    # at the bottom, whatever topc and botc say, so a short unit is drawn with
+    # min_allc 0 and no gate contact at all, and gets its strap afterwards.
+    contacts = dict(topc=0, botc=0, min_allc=0) if short_gate(unit) else dict(topc=1, botc=0)
+    gds = magic.device(unit.model, w=unit.w, l=unit.l, nf=unit.nf, m=1, guard=0, **contacts,
+                       full_metal=1, viasrc=100, viadrn=100, viagate=100)
     child = cell.read_cell(gds)
     layout = cell.layout
     diff = kdb.Region(child.begin_shapes_rec(cell.layer("diff"))).bbox().to_dtype(tech.DBU)
+    if short_gate(unit):
+        child = _gate_strap(cell, child, diff, unit.model)
     stripes, pads = [], []
     for polygon in kdb.Region(child.begin_shapes_rec(cell.layer("met1"))).merged().each():
         box = polygon.bbox().to_dtype(layout.dbu)
@@ -133,10 +141,44 @@ def unit_cell(cell, unit):
             stripes.append(box)
     stripes.sort(key=lambda b: b.center().x)
     pads.sort(key=lambda b: b.center().x)
-    if len(stripes) != unit.nf + 1 or len(pads) != unit.nf:
+    expected = 1 if short_gate(unit) else unit.nf
+    if len(stripes) != unit.nf + 1 or len(pads) != expected:
         raise LayoutError(f"generated {unit.model} has {len(stripes)} contact stripes and "
                           f"{len(pads)} gate pads for {unit.nf} fingers")
     return child, diff, stripes, pads
+
+
+def _gate_strap(cell, device, diff, model):
+    """Cell of a device without gate contacts, its fingers joined by one poly
+    strap above the diffusion with one contact up to metal1 in the middle."""
+    name = f"{device.name}_strap"
+    found = cell.layout.cell(name)
+    if found is not None:
+        return found
+    holder = cell.layout.create_cell(name)
+    holder.insert(kdb.DCellInstArray(device.cell_index(), kdb.DTrans()))
+
+    def box(layer, x1, y1, x2, y2):
+        holder.shapes(cell.layer(layer)).insert(
+            kdb.DBox(tech.snap(x1), tech.snap(y1), tech.snap(x2), tech.snap(y2)))
+
+    # contact stack as the generator draws it over one finger at longer lengths
+    fingers = kdb.Region(device.begin_shapes_rec(cell.layer("poly"))).bbox().to_dtype(tech.DBU)
+    x = tech.snap(diff.center().x)
+    y = tech.snap(diff.top + tech.MOS[model]["gate_contact"])
+    half = tech.LICON / 2
+    poly = half + tech.POLY_LICON_ENCLOSURE
+    npc = half + tech.NPC_LICON_ENCLOSURE
+    li = half + tech.LI_LICON_ENCLOSURE
+    metal_x, metal_y = tech.MET1_MCON_ENCLOSURE
+    # the strap reaches down to the finger ends, which stop short of it on PMOS
+    box("poly", fingers.left, min(y - poly, fingers.top), fingers.right, y + poly)
+    box("licon", x - half, y - half, x + half, y + half)
+    box("npc", x - npc, y - npc, x + npc, y + npc)
+    box("li", x - li, y - half, x + li, y + half)
+    box("mcon", x - half, y - half, x + half, y + half)
+    box("met1", x - half - metal_x, y - half - metal_y, x + half + metal_x, y + half + metal_y)
+    return holder
 
 
 # ---- Rows -------------------------------------------------------------------

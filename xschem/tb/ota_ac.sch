@@ -43,14 +43,17 @@ C {lab_pin.sym} 500 -230 0 1 {name=lEfbnp lab=fbn}
 C {lab_pin.sym} 500 -170 0 1 {name=lEfbnm lab=vicm}
 C {lab_pin.sym} 460 -220 0 0 {name=lEfbncp lab=outp}
 C {lab_pin.sym} 460 -180 0 0 {name=lEfbncm lab=cmx}
-C {vsource.sym} 400 0 0 0 {name=Vshift value=\{vshift\}}
-C {lab_pin.sym} 400 -30 0 1 {name=lVshiftp lab=fbs}
-C {lab_pin.sym} 400 30 0 1 {name=lVshiftm lab=fbp}
+C {vsource.sym} 400 0 0 0 {name=Vshiftp value=\{vshift/2\}}
+C {lab_pin.sym} 400 -30 0 1 {name=lVshiftpp lab=fbsp}
+C {lab_pin.sym} 400 30 0 1 {name=lVshiftpm lab=fbp}
+C {vsource.sym} 500 0 0 0 {name=Vshiftn value=\{-vshift/2\}}
+C {lab_pin.sym} 500 -30 0 1 {name=lVshiftnp lab=fbsn}
+C {lab_pin.sym} 500 30 0 1 {name=lVshiftnm lab=fbn}
 C {ind.sym} 400 100 0 0 {name=Lp value=1G m=1}
-C {lab_pin.sym} 400 70 0 1 {name=lLpp lab=fbs}
+C {lab_pin.sym} 400 70 0 1 {name=lLpp lab=fbsp}
 C {lab_pin.sym} 400 130 0 1 {name=lLpm lab=inp}
 C {ind.sym} 500 100 0 0 {name=Ln value=1G m=1}
-C {lab_pin.sym} 500 70 0 1 {name=lLnp lab=fbn}
+C {lab_pin.sym} 500 70 0 1 {name=lLnp lab=fbsn}
 C {lab_pin.sym} 500 130 0 1 {name=lLnm lab=inn}
 C {capa.sym} 600 100 0 0 {name=Cp value=1 m=1}
 C {lab_pin.sym} 600 70 0 1 {name=lCpp lab=inp}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {OTA operating point of the output stack, for the gain hand calculation} -40 -400 0 0 0.3 0.3 {}
+T {OTA operating point: small-signal values and headroom of the stacks} -40 -400 0 0 0.3 0.3 {}
 C {ota.sym} 0 0 0 0 {name=xdut spice_primitive=true}
 C {lab_pin.sym} -100 0 0 0 {name=ld0 lab=inp}
 C {lab_pin.sym} -100 20 0 0 {name=ld1 lab=inn}
@@ -55,6 +55,8 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control
   echo mip_gmbs = $&mip_gmbs
   let mip_id = @m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[id]
   echo mip_id = $&mip_id
+  let mip_headroom = 1000*(abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  echo mip_headroom_mv = $&mip_headroom
   let mnp_gm = @m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[gm]
   echo mnp_gm = $&mnp_gm
   let mnp_gds = @m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[gds]
@@ -63,6 +65,8 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control
   echo mnp_gmbs = $&mnp_gmbs
   let mnp_id = @m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[id]
   echo mnp_id = $&mnp_id
+  let mnp_headroom = 1000*(abs(@m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[vdsat]))
+  echo mnp_headroom_mv = $&mnp_headroom
   let mnpc_gm = @m.xdut.xcore.xmnpc.msky130_fd_pr__nfet_01v8[gm]
   echo mnpc_gm = $&mnpc_gm
   let mnpc_gds = @m.xdut.xcore.xmnpc.msky130_fd_pr__nfet_01v8[gds]
@@ -71,6 +75,8 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control
   echo mnpc_gmbs = $&mnpc_gmbs
   let mnpc_id = @m.xdut.xcore.xmnpc.msky130_fd_pr__nfet_01v8[id]
   echo mnpc_id = $&mnpc_id
+  let mnpc_headroom = 1000*(abs(@m.xdut.xcore.xmnpc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmnpc.msky130_fd_pr__nfet_01v8[vdsat]))
+  echo mnpc_headroom_mv = $&mnpc_headroom
   let mppc_gm = @m.xdut.xcore.xmppc.msky130_fd_pr__pfet_01v8_lvt[gm]
   echo mppc_gm = $&mppc_gm
   let mppc_gds = @m.xdut.xcore.xmppc.msky130_fd_pr__pfet_01v8_lvt[gds]
@@ -79,6 +85,8 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control
   echo mppc_gmbs = $&mppc_gmbs
   let mppc_id = @m.xdut.xcore.xmppc.msky130_fd_pr__pfet_01v8_lvt[id]
   echo mppc_id = $&mppc_id
+  let mppc_headroom = 1000*(abs(@m.xdut.xcore.xmppc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  echo mppc_headroom_mv = $&mppc_headroom
   let mpp_gm = @m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[gm]
   echo mpp_gm = $&mpp_gm
   let mpp_gds = @m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[gds]
@@ -87,4 +95,26 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control
   echo mpp_gmbs = $&mpp_gmbs
   let mpp_id = @m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[id]
   echo mpp_id = $&mpp_id
+  let mpp_headroom = 1000*(abs(@m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo mpp_headroom_mv = $&mpp_headroom
+  let mpt_gm = @m.xdut.xcore.xmpt.msky130_fd_pr__pfet_01v8[gm]
+  echo mpt_gm = $&mpt_gm
+  let mpt_gds = @m.xdut.xcore.xmpt.msky130_fd_pr__pfet_01v8[gds]
+  echo mpt_gds = $&mpt_gds
+  let mpt_gmbs = @m.xdut.xcore.xmpt.msky130_fd_pr__pfet_01v8[gmbs]
+  echo mpt_gmbs = $&mpt_gmbs
+  let mpt_id = @m.xdut.xcore.xmpt.msky130_fd_pr__pfet_01v8[id]
+  echo mpt_id = $&mpt_id
+  let mpt_headroom = 1000*(abs(@m.xdut.xcore.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmpt.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo mpt_headroom_mv = $&mpt_headroom
+  let mptc_gm = @m.xdut.xcore.xmptc.msky130_fd_pr__pfet_01v8_lvt[gm]
+  echo mptc_gm = $&mptc_gm
+  let mptc_gds = @m.xdut.xcore.xmptc.msky130_fd_pr__pfet_01v8_lvt[gds]
+  echo mptc_gds = $&mptc_gds
+  let mptc_gmbs = @m.xdut.xcore.xmptc.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+  echo mptc_gmbs = $&mptc_gmbs
+  let mptc_id = @m.xdut.xcore.xmptc.msky130_fd_pr__pfet_01v8_lvt[id]
+  echo mptc_id = $&mptc_id
+  let mptc_headroom = 1000*(abs(@m.xdut.xcore.xmptc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmptc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  echo mptc_headroom_mv = $&mptc_headroom
 .endc"}

@@ -13,6 +13,10 @@ On a fresh machine, from the repository's root:
     make          # netlists, layouts and both sign-off runs
     make test     # unit tests, then the same flow
 
+`make crossings` runs the OTA's benches once at the crossings of the
+operating range, outside CI, and `make pictures` redraws the datasheet
+pictures.
+
 ## Tools
 
 The flow needs Magic, Netgen, ngspice, xschem and KLayout on PATH, the
@@ -27,8 +31,10 @@ which CI prints at the end of every run.
 | Path | Contents |
 |---|---|
 | layoutkit/ | the library: tech, magic, netlist, cell, route, primitives, checks |
+| layoutkit/blocks/ | blocks of the integrator drawn from the primitives (the OTA so far) |
 | xschem/ | schematics and symbols of every cell |
-| benches/ | ngspice decks of the characterisation benches |
+| benches/ | ngspice decks of the primitives' characterisation benches |
+| xschem/tb/ | testbench schematics, netlisted by `make benches` into build/benches |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, own cases and planted faults |
 | doc/ | datasheets and the design review table |
