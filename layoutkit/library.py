@@ -53,14 +53,19 @@ def draw(name, netlists, cells=None):
     raise LayoutError(f"cell {name} has an unknown family {family}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the library's cells.")
+def main(argv=None, names=None, draw_one=None, what="the library's cells"):
+    """Draw the named cells, each from its own netlist, into a GDS folder."""
+    names = names if names is not None else list(CELLS)
+    draw_one = draw_one or draw
+    parser = argparse.ArgumentParser(description=f"Draw {what}.")
     parser.add_argument("netlists", help="folder of xschem netlists, CELL.spice")
     parser.add_argument("gds", help="folder for the layouts, CELL.gds")
     parser.add_argument("cells", nargs="*", help="cells to draw, all by default")
     args = parser.parse_args(argv)
-    for name in args.cells or CELLS:
-        layout = draw(name, args.netlists)
+    for name in args.cells or names:
+        if name not in names:
+            raise LayoutError(f"no cell {name} among {what}")
+        layout = draw_one(name, args.netlists)
         path = layout.write(Path(args.gds) / f"{name}.gds")
         print(f"{name:16s} {layout.area_um2():9.1f} um2  {path}")
     return 0

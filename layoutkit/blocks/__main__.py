@@ -2,30 +2,18 @@
 # __main__.py  Draw the integrator's blocks from their netlists
 # ----------------------------------------------------------------------------
 
-import argparse
 import importlib
 import sys
 from pathlib import Path
 
+from layoutkit import library
 from layoutkit.blocks import BLOCKS
-from layoutkit.tech import LayoutError
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the integrator's blocks.")
-    parser.add_argument("netlists", help="folder of xschem netlists, BLOCK.spice")
-    parser.add_argument("gds", help="folder for the layouts, BLOCK.gds")
-    parser.add_argument("blocks", nargs="*", help="blocks to draw, all by default")
-    args = parser.parse_args(argv)
-    for name in args.blocks or BLOCKS:
-        if name not in BLOCKS:
-            raise LayoutError(f"no block {name}")
-        module = importlib.import_module(BLOCKS[name])
-        layout = module.draw(Path(args.netlists) / f"{name}.spice")
-        path = layout.write(Path(args.gds) / f"{name}.gds")
-        print(f"{name:16s} {layout.area_um2():9.1f} um2  {path}")
-    return 0
+def draw(name, netlists):
+    module = importlib.import_module(BLOCKS[name])
+    return module.draw(Path(netlists) / f"{name}.spice")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(library.main(names=list(BLOCKS), draw_one=draw, what="the integrator's blocks"))

@@ -206,17 +206,6 @@ def segment_cell(cell, segment):
     return child, poly, pads[0], pads[1], implant
 
 
-def _ptap(cell, x1, y1, x2, y2):
-    """Tap column with its contacts up to metal1, under the row's own implant."""
-    cell.box("tap", x1, y1, x2, y2)
-    route.cuts(cell, "licon", tech.LICON, tech.LICON_SPACE,
-               x1 + tech.TAP_LICON_ENCLOSURE, y1 + tech.TAP_LICON_ENCLOSURE,
-               x2 - tech.TAP_LICON_ENCLOSURE, y2 - tech.TAP_LICON_ENCLOSURE)
-    cell.box("li", x1, y1, x2, y2)
-    route.cuts(cell, "mcon", 0.17, 0.19, x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
-    cell.box("met1", x1, y1, x2, y2)
-
-
 # ---- Rows -------------------------------------------------------------------
 
 def draw_row(cell, segments, body, x=0.0, y=0.0):
@@ -245,7 +234,7 @@ def draw_row(cell, segments, body, x=0.0, y=0.0):
     taps = [(tech.snap(x), tech.snap(x + TAP_WIDTH)),
             (tech.snap(polys[-1].right + TAP_GAP), tech.snap(polys[-1].right + TAP_GAP + TAP_WIDTH))]
     for left, right in taps:
-        _ptap(cell, left, bottom, right, top)
+        rows.tap_column(cell, left, bottom, right, top)
 
     # one implant over taps and segments, so that no gap is left between them
     enclosure = tech.IMPLANT_ENCLOSURE

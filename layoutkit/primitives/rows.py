@@ -274,18 +274,25 @@ def _balanced_breaks(width, labels, limit):
     return {p for place in best[2] for p in (place, count - place)}
 
 
-def _tap(cell, row_model, x1, y1, x2, y2):
-    """Tap strip of the row's well with its contacts up to metal1."""
-    tap_implant = "psdm" if tech.MOS[row_model]["tap"] == "ptap" else "nsdm"
+def tap_column(cell, x1, y1, x2, y2, metal1=True):
+    """Tap with its contacts to local interconnect, and on to metal1 unless
+    metal1 must cross it; the implant is the caller's."""
     cell.box("tap", x1, y1, x2, y2)
-    enclosure = tech.IMPLANT_ENCLOSURE
-    cell.box(tap_implant, x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
     route.cuts(cell, "licon", tech.LICON, tech.LICON_SPACE,
                x1 + tech.TAP_LICON_ENCLOSURE, y1 + tech.TAP_LICON_ENCLOSURE,
                x2 - tech.TAP_LICON_ENCLOSURE, y2 - tech.TAP_LICON_ENCLOSURE)
     cell.box("li", x1, y1, x2, y2)
-    route.cuts(cell, "mcon", 0.17, 0.19, x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
-    cell.box("met1", x1, y1, x2, y2)
+    if metal1:
+        route.cuts(cell, "mcon", 0.17, 0.19, x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
+        cell.box("met1", x1, y1, x2, y2)
+
+
+def _tap(cell, row_model, x1, y1, x2, y2):
+    """Tap strip of the row's well with its contacts up to metal1."""
+    tap_implant = "psdm" if tech.MOS[row_model]["tap"] == "ptap" else "nsdm"
+    enclosure = tech.IMPLANT_ENCLOSURE
+    cell.box(tap_implant, x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
+    tap_column(cell, x1, y1, x2, y2)
 
 
 def source_drain_nets(units, bulk):
@@ -298,15 +305,6 @@ def source_drain_nets(units, bulk):
     if bulk not in nets:
         nets.append(bulk)
     return nets
-
-
-def _strip(cell, x1, y1, x2, y2):
-    """Tap strip with contacts to local interconnect only, so metal1 may cross it."""
-    cell.box("tap", x1, y1, x2, y2)
-    route.cuts(cell, "licon", tech.LICON, tech.LICON_SPACE,
-               x1 + tech.TAP_LICON_ENCLOSURE, y1 + tech.TAP_LICON_ENCLOSURE,
-               x2 - tech.TAP_LICON_ENCLOSURE, y2 - tech.TAP_LICON_ENCLOSURE)
-    cell.box("li", x1, y1, x2, y2)
 
 
 def draw_row(cell, units, bulk, y, x=0.0):
@@ -387,7 +385,7 @@ def draw_row(cell, units, bulk, y, x=0.0):
                      tech.snap(taps[index + 1][0] - half_gap), top + enclosure)
     for index in strips:
         (x1, x2), (x3, x4) = taps[index], taps[index + 1]
-        _strip(cell, x1, strip_bottom, x4, strip_top)
+        tap_column(cell, x1, strip_bottom, x4, strip_top, metal1=False)
         for column in (index, index + 1):
             left, right = taps[column]
             cell.box("tap", left, strip_top, right, bottom)
