@@ -63,25 +63,22 @@ BIAS_PMOS = dict(
 
 # ---- Groups -----------------------------------------------------------------
 
-def _nmos_group(name, netlist_path, subckt, parts):
-    inner = Cell(name + "_rows")
-    placed, y = [], 0.0
-    for module, options in parts:
-        new = module.place(inner, netlist_path, subckt, x=0.0, y=y, **options)
-        placed += new
-        y = tech.snap(new[-1].top + rows.ROW_GAP)
-    isolated = rings.deep_nwell(inner, name + "_dnw", "VDD", "VSS", "VSS")
-    return isolated, placed
-
-
 def _stack(cell, netlist_path, subckt, parts, y):
-    """Rows of one well type one above the other from y; returns the rows and the top."""
+    """Rows one above the other from y; returns the rows and the next free y."""
     placed = []
     for module, options in parts:
         new = module.place(cell, netlist_path, subckt, x=0.0, y=y, **options)
         placed += new
         y = tech.snap(new[-1].top + rows.ROW_GAP)
     return placed, y
+
+
+def _nmos_group(name, netlist_path, subckt, parts):
+    """NMOS rows in an isolated p-well over deep n-well, the n-well ring on VDD."""
+    inner = Cell(name + "_rows")
+    placed, _ = _stack(inner, netlist_path, subckt, parts, 0.0)
+    isolated = rings.deep_nwell(inner, name + "_dnw", "VDD", "VSS", "VSS")
+    return isolated, placed
 
 
 def core(netlist_path):
@@ -98,7 +95,8 @@ def core(netlist_path):
 
 
 def bias(netlist_path):
-    """Constant-gm NMOS over deep n-well, its resistors, replicas and PMOS mirror, in one p-tap ring."""
+    """Constant-gm NMOS over deep n-well, its resistors, the replicas and the
+    PMOS mirror, in one p-tap ring."""
     cell = Cell(BIAS)
     isolated, placed = _nmos_group(BIAS + "_nmos", netlist_path, BIAS,
                                    [(mirror, BIAS_NMOS), (pair, BIAS_START)])
@@ -119,7 +117,8 @@ def _well_tap_ring(cell, box):
     region = (cell.region("tap") & cell.region("nsdm")) & kdb.Region(box.to_itype(tech.DBU))
     found = [polygon for polygon in region.each() if polygon.holes() == 1]
     if len(found) != 1:
-        raise tech.LayoutError(f"expected one n-tap ring in the deep n-well group, found {len(found)}")
+        raise tech.LayoutError(f"expected one n-tap ring in the deep n-well group, "
+                               f"found {len(found)}")
     return found[0].bbox().to_dtype(tech.DBU)
 
 
