@@ -266,16 +266,10 @@ def draw_row(cell, segments, body, x=0.0, y=0.0):
 
     # end pads down or up to their tracks, taps down to the body track
     for segment, _, low, high in placed:
-        track_y = row.sd_tracks[segment.bottom]
-        cell.box("met1", low.left, track_y - half, low.right, low.top)
-        route.via(cell, "met1", tech.snap(low.center().x), track_y)
-        track_y = row.gate_tracks[segment.top]
-        cell.box("met1", high.left, high.bottom, high.right, track_y + half)
-        route.via(cell, "met1", tech.snap(high.center().x), track_y)
+        rows.tie(cell, low.left, low.right, low.top, row.sd_tracks[segment.bottom])
+        rows.tie(cell, high.left, high.right, high.bottom, row.gate_tracks[segment.top])
     for left, right in taps:
-        track_y = row.sd_tracks[body]
-        cell.box("met1", left, track_y - half, right, bottom)
-        route.via(cell, "met1", tech.snap((left + right) / 2), track_y)
+        rows.tie(cell, left, right, bottom, row.sd_tracks[body])
 
     row.bottom = tech.snap(min(row.sd_tracks.values()) - half)
     row.top = tech.snap(max(row.gate_tracks.values()) + half)

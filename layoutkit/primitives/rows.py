@@ -274,6 +274,14 @@ def _balanced_breaks(width, labels, limit):
     return {p for place in best[2] for p in (place, count - place)}
 
 
+def tie(cell, x1, x2, edge, track_y):
+    """Metal1 from a contact's edge to a track, with its via onto the track."""
+    half = TRACK_WIDTH / 2
+    low, high = (track_y - half, edge) if edge > track_y else (edge, track_y + half)
+    cell.box("met1", x1, low, x2, high)
+    route.via(cell, "met1", tech.snap((x1 + x2) / 2), track_y)
+
+
 def tap_column(cell, x1, y1, x2, y2, metal1=True):
     """Tap with its contacts to local interconnect, and on to metal1 unless
     metal1 must cross it; the implant is the caller's."""
@@ -434,20 +442,13 @@ def draw_row(cell, units, bulk, y, x=0.0):
     for unit, _, stripes, pads in placed:
         for index, stripe in enumerate(stripes):
             net = unit.source if index % 2 == 0 else unit.drain
-            track_y = row.sd_tracks[net]
-            stripe_x = tech.snap(stripe.center().x)
-            cell.box("met1", stripe.left, track_y - half, stripe.right, stripe.top)
-            route.via(cell, "met1", stripe_x, track_y)
+            tie(cell, stripe.left, stripe.right, stripe.top, row.sd_tracks[net])
         for pad in pads:
-            track_y = row.gate_tracks[unit.gate]
             pad_x = tech.snap(pad.center().x)
-            cell.box("met1", tech.snap(pad_x - GATE_STRAP / 2), pad.bottom,
-                     tech.snap(pad_x + GATE_STRAP / 2), track_y + half)
-            route.via(cell, "met1", pad_x, track_y)
+            tie(cell, tech.snap(pad_x - GATE_STRAP / 2), tech.snap(pad_x + GATE_STRAP / 2),
+                pad.bottom, row.gate_tracks[unit.gate])
     for x1, x2 in taps:
-        track_y = row.sd_tracks[bulk]
-        cell.box("met1", x1, track_y - half, x2, bottom)
-        route.via(cell, "met1", tech.snap((x1 + x2) / 2), track_y)
+        tie(cell, x1, x2, bottom, row.sd_tracks[bulk])
 
     row.bottom = tech.snap(min(row.sd_tracks.values()) - half)
     row.top = tech.snap(max(row.gate_tracks.values()) + half)
