@@ -105,7 +105,7 @@ crossings: benches layouts
 	  signoff sim signoff/crossings.toml ota_ac --corner $$corner > $(BUILD)/crossings/ota_ac_$$corner.txt || exit 1; \
 	  signoff sim signoff/crossings.toml ota_startup --corner $$corner > $(BUILD)/crossings/ota_startup_$$corner.txt || exit 1; \
 	  signoff sim signoff/crossings.toml ota_op --schematic --corner $$corner > $(BUILD)/crossings/ota_op_$$corner.txt || exit 1; \
-	  cp $(BUILD)/signoff/crossings.sim.ota_op/spec/ota_op/$$corner/run.log $(BUILD)/crossings/ota_op_$$corner.log; \
+	  cp $(BUILD)/signoff/crossings.sim.ota_op/spec/ota_op/$$corner/run.log $(BUILD)/crossings/ota_op_$$corner.log || exit 1; \
 	done
 	grep -h '^ota_' $(BUILD)/crossings/*.txt
 	grep -h '_headroom_mv' $(BUILD)/crossings/ota_op_*.log

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -17,10 +16,6 @@ ROW = "ota_input_common_mode"
 # level-shifted feedback lines of the deck, and plain feedback from the outputs
 SHIFTED = ["Efbp fbp vicm outn cmx 1", "Efbn fbn vicm outp cmx 1"]
 PLAIN = ["Efbp fbp 0 outn 0 1", "Efbn fbn 0 outp 0 1"]
-
-pytestmark = pytest.mark.skipif(shutil.which("signoff") is None or shutil.which("xschem") is None,
-                                reason="needs signoff and xschem")
-
 
 @pytest.fixture(scope="module")
 def deck():

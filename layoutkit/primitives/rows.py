@@ -534,8 +534,6 @@ def connect(cell, rows, ports, left=None):
 
     if left is None:
         left = min(row.left for row in rows) - STRAP_OFFSET
-    bottom = min(row.bottom for row in rows)
-    top = max(row.top for row in rows)
     half = TRACK_WIDTH / 2
     columns = {}
     for index, net in enumerate(strapped):
