@@ -109,6 +109,16 @@ def resistor(model, w, **params):
     return _generate(resistor_generator(model, w), {"w": w, **params})
 
 
+# ---- Capacitors -------------------------------------------------------------
+
+def capacitor(model, w, l):
+    """GDS of one MIM capacitor drawn by the kit's generator, cached by its size."""
+    model = model.lower().removeprefix("sky130_fd_pr__")
+    if model not in tech.MIM:
+        raise tech.LayoutError(f"capacitor model {model!r} is not one the library draws")
+    return _generate(model, {"w": w, "l": l})
+
+
 # ---- Generation -------------------------------------------------------------
 
 def _generate(model, params):

@@ -66,18 +66,21 @@ LAYERS = {
 }
 
 # pin shape and label purposes of each routing layer
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16),
+       "met5": (72, 16)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5),
+         "met5": (72, 5)}
 
-METALS = ["li", "met1", "met2", "met3", "met4"]
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 
 # ---- Rules (um) -------------------------------------------------------------
 
 # width and spacing of each conductor
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
-SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
-MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30, "met5": 1.60}
+SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30, "met5": 1.60}
+MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24,
+            "met5": 4.0}
 
 # cut between a metal and the one above: name, size, spacing,
 # enclosure by the lower and by the upper layer (the larger of each rule pair)
@@ -86,6 +89,7 @@ CUTS = {
     "met1": ("via1", 0.15, 0.17, 0.085, 0.085),
     "met2": ("via2", 0.20, 0.20, 0.085, 0.065),
     "met3": ("via3", 0.20, 0.20, 0.09, 0.065),
+    "met4": ("via4", 0.80, 0.80, 0.19, 0.31),
 }
 
 LICON = 0.17
@@ -120,6 +124,13 @@ MOS = {
     "pfet_01v8_lvt": {"lmin": 0.35, "wmin": 0.42, "well": "nwell", "implant": "psdm",
                       "tap": "ntap", "marker": "lvtn", "gate_contact": 0.32},
 }
+
+
+# MIM capacitor: drawn sizes of the kit's device table, the spacing of its
+# plate to via2, and Magic's spacing of the plate to any other metal3
+MIM = {"cap_mim_m3_1": {"wmin": 2.0, "wmax": 30.0}}
+CAPM_VIA2_SPACE = 0.10
+CAPM_METAL3_SPACE = 1.34
 
 
 # ---- Grid -------------------------------------------------------------------

@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# test_dac_benches.py  AC weight bench of the DAC array
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "dac_weights.py"
+CASE = "dac_cross_case.spice"
+
+
+@pytest.fixture
+def setting(tmp_path):
+    """Header of the kit's typical section, as signoff writes it, and a run folder."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    kit = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
+    section = re.search(r"(?ms)^\.lib tt\s*$(.*?)^\.endl", (kit / "sky130.lib.spice").read_text())[1]
+    lines = [re.sub(r"^\.include\s+(\S+)", lambda match: f".include {kit / match[1]}", line)
+             for line in section.splitlines() if line.startswith(".")]
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([*lines, ".temp 27", ".param vdd=1.8"]) + "\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(CASES / CASE), "SIGNOFF_DIR": str(folder)}
+
+
+def bench(setting, **changes):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment |= {name: value for name, value in (setting | changes).items() if value is not None}
+    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=300)
+
+
+def printed(text, name):
+    return [float(value) for value in re.findall(rf"(?m)^{name} = (\S+)$", text)]
+
+
+# ---- Refusals ---------------------------------------------------------------
+
+@pytest.mark.parametrize("variable, value, message", [
+    ("SIGNOFF_HEADER", None, "SIGNOFF_HEADER is not set"),
+    ("SIGNOFF_NETLIST", "missing.spice", "SIGNOFF_NETLIST names no file"),
+    ("SIGNOFF_DIR", "missing", "SIGNOFF_DIR names no folder"),
+])
+def test_broken_environment_fails(setting, tmp_path, variable, value, message):
+    done = bench(setting, **{variable: value and str(tmp_path / value)})
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert "weight_ac_ff" not in done.stdout
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("BN1 BN2 BN3 VSS\n", "BN1 BN3 VSS\n", "no port BN2"),
+    ("XCP2 XP BP2 sky130_fd_pr__cap_mim_m3_1", "XCP2 XP BP2 sky130_fd_pr__cap_mim_m3_9", "ngspice failed"),
+])
+def test_broken_netlist_fails(setting, case, old, new, message):
+    done = bench(setting, SIGNOFF_NETLIST=str(case(CASE, (old, new))))
+    assert done.returncode != 0
+    assert message in done.stderr
+
+
+# ---- Weights ----------------------------------------------------------------
+
+def test_cross_coupling_lowers_its_unit(setting):
+    done = bench(setting)
+    assert done.returncode == 0, done.stderr
+    weights = printed(done.stdout, "weight_ac_ff")
+    assert len(weights) == 4
+
+    # one unit on each half, 8.15 um by 8.15 um at 2 fF/um2
+    assert weights[0] == pytest.approx(2 * 2 * 8.15 ** 2, abs=1e-6)
+    assert weights[1] == pytest.approx(weights[0] - 2, abs=1e-6)
+    assert weights[2] == pytest.approx(weights[0], abs=1e-6)
+    assert weights[3] == pytest.approx(weights[0], abs=1e-6)
+    assert len(printed(done.stdout, "weight_err_pct")) == 4

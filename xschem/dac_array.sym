@@ -1,0 +1,60 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 300 {}
+L 4 80 300 -80 300 {}
+L 4 -80 300 -80 -20 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=XP dir=inout}
+L 7 -100 0 -80 0 {}
+T {XP} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=XN dir=inout}
+L 7 -100 20 -80 20 {}
+T {XN} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=SP dir=inout}
+L 7 -100 40 -80 40 {}
+T {SP} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=SN dir=inout}
+L 7 -100 60 -80 60 {}
+T {SN} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=FP dir=inout}
+L 7 -100 80 -80 80 {}
+T {FP} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=FN dir=inout}
+L 7 -100 100 -80 100 {}
+T {FN} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=BP0 dir=inout}
+L 7 -100 120 -80 120 {}
+T {BP0} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=BP1 dir=inout}
+L 7 -100 140 -80 140 {}
+T {BP1} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=BP2 dir=inout}
+L 7 -100 160 -80 160 {}
+T {BP2} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=BP3 dir=inout}
+L 7 -100 180 -80 180 {}
+T {BP3} -75 174 0 0 0.2 0.2 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=BN0 dir=inout}
+L 7 -100 200 -80 200 {}
+T {BN0} -75 194 0 0 0.2 0.2 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=BN1 dir=inout}
+L 7 -100 220 -80 220 {}
+T {BN1} -75 214 0 0 0.2 0.2 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=BN2 dir=inout}
+L 7 -100 240 -80 240 {}
+T {BN2} -75 234 0 0 0.2 0.2 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=BN3 dir=inout}
+L 7 -100 260 -80 260 {}
+T {BN3} -75 254 0 0 0.2 0.2 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=VSS dir=inout}
+L 7 -100 280 -80 280 {}
+T {VSS} -75 274 0 0 0.2 0.2 {}
+T {@symname} -75 -45 0 0 0.25 0.25 {}
+T {@name} -75 305 0 0 0.25 0.25 {}
