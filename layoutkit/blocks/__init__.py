@@ -4,5 +4,6 @@
 
 # block name: module that draws it from the netlist of its own schematic
 BLOCKS = {
-    "ota": "layoutkit.blocks.ota",
+    "ota":       "layoutkit.blocks.ota",
+    "dac_array": "layoutkit.blocks.dac_array",
 }
