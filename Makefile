@@ -28,7 +28,7 @@ BLOCKS   := $(shell $(PYTHON) -c 'from layoutkit.blocks import BLOCKS; print(*BL
 ifeq ($(strip $(BLOCKS)),)
 $(error no block list: layoutkit.blocks cannot be imported with $(PYTHON))
 endif
-BENCHES  := ota_ac ota_startup ota_op dac_mc
+BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice)
 BENCH_FILES   := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
@@ -68,11 +68,14 @@ layouts: $(NETLIST_FILES)
 	$(PYTHON) -m layoutkit.blocks $(NETLISTS) $(LAYOUTS)
 
 # every matched pair of device groups must share one centroid on the GDS
+# (the check reads transistor gates, so the MIM arrays are left out, and
+# their primitive refuses a pattern that is not common-centroid)
+GATED := $(filter-out mim_% dac_array,$(CELLS) $(BLOCKS))
 centroids: layouts
-	$(PYTHON) -m layoutkit.checks.centroid $(CELLS:%=$(LAYOUTS)/%.gds) $(BLOCKS:%=$(LAYOUTS)/%.gds)
+	$(PYTHON) -m layoutkit.checks.centroid $(GATED:%=$(LAYOUTS)/%.gds)
 
 # datasheet pictures, committed with this rule as their generator
-PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 ota
+PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 ota dac_array
 SCHEMATICS := ota_core ota_bias
 pictures: layouts
 	$(PYTHON) -m layoutkit.render doc/figures $(PICTURES:%=$(LAYOUTS)/%.gds)
@@ -87,7 +90,7 @@ pictures: layouts
 signoff: centroids
 	$(MAKE) -j2 signoff-primitives signoff-integrator
 
-signoff-primitives:
+signoff-primitives: benches
 	signoff run signoff/primitives.toml
 
 signoff-integrator: benches

@@ -18,7 +18,9 @@ CELL      = "dac_array"
 UNITS     = 4
 FREQUENCY = "1meg"
 MINUTES   = 10
-NEEDED    = ("XP", "XN", *(f"B{half}{unit}" for half in "PN" for unit in range(UNITS)))
+BOTTOMS   = tuple(f"B{half}{unit}" for half in "PN" for unit in range(UNITS))
+SUMS      = ("SP", "SN")
+NEEDED    = ("XP", "XN", *SUMS, *BOTTOMS)
 ERRORS    = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such command|unable to open|"
                        r"undefined parameter|too (few|many) parameters|is not a valid|no such vector|"
                        r"is not available|singular matrix", re.I | re.M)
@@ -86,6 +88,16 @@ def deck(header, netlist, names):
                   f"  print weight{unit}",
                   f"  alter vbp{unit} acmag = 0",
                   f"  alter vbn{unit} acmag = 0"]
+
+    # each bottom plate alone, its charge into each summing-node net
+    for bottom in BOTTOMS:
+        lines += [f"  alter v{bottom.lower()} acmag = 1",
+                  f"  ac lin 1 {FREQUENCY} {FREQUENCY}"]
+        for node in SUMS:
+            lines += [f"  let c_{bottom.lower()}_{node.lower()} = "
+                      f"1e18*imag(i(v{node.lower()}))/(2*pi*real(frequency))",
+                      f"  print c_{bottom.lower()}_{node.lower()}"]
+        lines.append(f"  alter v{bottom.lower()} acmag = 0")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -116,7 +128,16 @@ def simulate(header, netlist, folder):
         if not math.isfinite(value):
             raise BenchError(f"weight{unit} is {found[0]}, see {log}")
         values.append(value)
-    return values
+
+    couplings = []
+    for bottom in BOTTOMS:
+        for node in SUMS:
+            name = f"c_{bottom.lower()}_{node.lower()}"
+            found = re.findall(rf"(?m)^{name}\s*=\s*(\S+?),?\s*$", text)
+            if len(found) != 1 or not math.isfinite(float(found[0])):
+                raise BenchError(f"ngspice printed {name} {len(found)} times, see {log}")
+            couplings.append(float(found[0]))
+    return values, couplings
 
 
 # ---- Report -----------------------------------------------------------------
@@ -124,7 +145,7 @@ def simulate(header, netlist, folder):
 def main():
     try:
         header, netlist, folder = inputs()
-        measured = simulate(header, netlist, folder)
+        measured, couplings = simulate(header, netlist, folder)
         for value in measured:
             print(f"weight_ac_ff = {value:.9g}", flush=True)
 
@@ -133,7 +154,10 @@ def main():
         for value, reference in zip(measured, expected, strict=True):
             print(f"weight_err_pct = {100 * (value - reference) / reference:.6g}")
         print(f"weight_spread = {reader.spread(expected):.6g}")
-        print(f"sum_coupling_af = {max(reader.coupling(extracted).values()):.6g}")
+        largest = max(reader.coupling(extracted).values())
+        print(f"sum_coupling_af = {largest:.6g}")
+        print(f"sum_coupling_ac_af = {max(couplings):.6g}")
+        print(f"coupling_err_af = {max(couplings) - largest:.6g}")
     except (BenchError, reader.WeightError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

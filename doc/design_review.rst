@@ -12,8 +12,9 @@ findings are given in *Design review of the first-integrator plan*, one
 section for each ID, and every fix has been folded into the section of the
 plan that it changes. No requirement was eased. This document keeps, for each
 finding, the failing case, its severity, the fix and the test or run that
-covers it. Of the integrator, only the OTA with its bias cell is built so
-far, so the entries for the other blocks are marked "Not built yet".
+covers it. Of the integrator, the OTA with its bias cell and the DAC array
+are built so far, and the entries for the other blocks are marked "Not built
+yet".
 
 1 Findings of the design review
 ===============================
@@ -82,9 +83,14 @@ The eleven findings of the design review are listed in the following table.
      - high
      - The weight is C(bP,XP) + C(bN,XN) - C(bP,XN) - C(bN,XP), and a
        grounded metal3 and metal4 line runs in every gap of the array.
-     - Not built yet. A weight-reader test on a case netlist, an AC charge
-       simulation of one unit, and the project row on the extracted spread
-       (DAC array).
+     - ``tests/test_weights.py`` runs the weight reader on a case netlist,
+       where an added C(BP1,XN) lowers that unit's weight by exactly its
+       value. The ``dac_weights`` bench measures every weight again by AC
+       charge on the extracted array, and the row ``dac_weight_check``
+       holds the two within 1 % (0 % measured). With the grounded lines the
+       extraction finds no capacitance between a bottom plate and the other
+       half's top plate, and the spread is below 4e-8. The spread row waits
+       for the model study's choice of scheme (pending).
    * - DR-06
      - Fixed unit order tolerates only about 3e-6 of weight spread
      - With the best loop found (0.94 of the bound with an ideal DAC), one
@@ -93,7 +99,9 @@ The eleven findings of the design review are listed in the following table.
      - medium
      - The model study states each scheme's room, compares it with the
        extracted spread and chooses the scheme with margin.
-     - Not built yet. The model study's table and the spread row (model).
+     - The extracted spread (below 4e-8) is printed by ``dac_weights`` and
+       compared with both rooms in the datasheet. The model study's table
+       and the spread row are not built yet (model).
    * - DR-07
      - Resized-unit fault is invisible under a self-correcting DAC scheme
      - Choosing on Monte Carlo merit picks calibration, which measures a
@@ -219,7 +227,69 @@ They are listed in the following table.
      - Not built yet. The device voltage row at both ends of the input range
        (bootstrap).
 
-3 Open entries
+3 Findings of the converter review
+==================================
+
+Section 3 of the plan was rewritten after a planning study, and one more
+reviewer went through the new loop and raised four findings. They are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 15 36 8 20 20
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - Resized-unit fault sized on the pair weight but drawn on one capacitor
+     - An 8 % capacitor moves the pair weight by 4 % and gave 0.92 to 0.97
+       of the bound at plus and minus 0.8 Vref, so the faulted copy passes.
+       The error also depends on which unit is resized.
+     - high
+     - The fault is sized by running the model on the faulted copy's
+       extracted weights, fixed to the least sensitive unit, and the larger
+       unit must still fit the array.
+     - Not built yet. The resized-unit fault (model study).
+   * - DR-13
+     - DAC bottom plates couple into the summing node
+     - A DAC bottom plate beside a summing-node plate adds its coupling
+       times the change of its reference from cycle to cycle, which no
+       selection cancels. 13 aF per unit gave 0.68 to 1.16 of the bound.
+     - high
+     - The summing-node plates face only grounded lines, the coupling is
+       read from the extraction into the model as a code-difference term,
+       a row holds it to 5 aF per unit, and RST stays asserted through the
+       first PH1.
+     - The summing-node plates are the integration units' top plates, and
+       no summing-node line runs over a DAC unit. The row
+       ``dac_sum_coupling`` holds the largest coupling to 5 aF (2.08 aF
+       measured), and ``dac_coupling_check`` compares it with an AC run.
+       The model's code-difference term and RST are not built yet.
+   * - DR-14
+     - Charge at the PH2 edge and from the boosted gate falls outside the
+       weights
+     - The reference switches inject charge of opposite sign, whose shared
+       part follows the code, and 2.9 aF from a boosted gate into a
+       top-plate net breaks the bound. No row sees either.
+     - medium
+     - A PH2D phase opens the top-plate switch first, the boosted gate
+       lines are shielded from XP and XN, and a charge bench on the
+       extracted integrator holds the residual below a quarter of the bound.
+     - Not built yet. The charge bench and its residual row (integrator).
+   * - DR-15
+     - Calibration was ruled out because of the fault, not on merit
+     - Decimator-weighted selection reached 0.57 at the sigma limit against
+       about 0.30 for an ideal calibration.
+     - medium
+     - The scheme is chosen on merit, with calibration modelled at the
+       accuracy of its own noisy calibration conversions.
+     - Not built yet. The model study.
+
+4 Open entries
 ==============
 
 Every entry marked "Not built yet" has a row in the pending list, which CI

@@ -11,8 +11,8 @@ with bottom-plate sampling, a bootstrapped input switch and a 5-level
 unit-capacitor DAC, clocked at 2 MHz in two non-overlapping phases. It is
 built from the layoutkit primitives, and each of its blocks is signed off on
 its own as a cell of ``signoff/integrator.toml`` before the integrator is
-signed off whole. Of its blocks, only the OTA with its bias cell is built so
-far. The CMFB, the DAC array, the bootstrap and the integrator top are listed
+signed off whole. Of its blocks, the OTA with its bias cell and the DAC array
+are built so far. The CMFB, the bootstrap and the integrator top are listed
 in ``signoff/pending``.
 
 The figures below were measured on the extracted netlist of each cell. The
@@ -469,3 +469,263 @@ copy with the patch applied passed ``signoff run signoff/integrator.toml
 --only drc,lvs`` on 2026-12-20. The full run catches the fault on
 ``ota_dc_gain``, with 59.2 dB to 60.1 dB over the four corners on the
 extracted netlist.
+
+2 DAC array
+===========
+
+The DAC array holds every capacitor of the first integrator in one
+common-centroid array of cap_mim_m3_1 units of 8 um by 8 um. Each half has
+four sampling and DAC units, whose top plates share the net XP or XN and
+whose bottom plates have a net of their own, and N_i integration units
+between the summing node (SP or SN) and the output side (FP or FN). N_i is 5
+until the model study sets it, and it is the multiplier of CIP and CIN in
+``xschem/dac_array.sch``. A ring of 26 dummy units on VSS surrounds the
+array.
+
+DAC unit j is the pair of CPj on the P half and CNj on the N half, and its
+differential weight is C(BPj,XP) + C(BNj,XN) - C(BPj,XN) - C(BNj,XP). The
+two units of each pair sit point-symmetric about the centre of the array,
+and so do the integration units of the two halves, so a linear gradient
+cancels in every weight. Every column holds the top plates of one net only,
+so no line of a summing node runs over a DAC unit.
+
+2.1 Ports
+---------
+
+The DAC array has the ports listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Description
+   * - XP, XN
+     - inout
+     - top plates of the four sampling and DAC units of each half
+   * - BP0 to BP3, BN0 to BN3
+     - inout
+     - bottom plate of DAC unit j on the P and the N half
+   * - SP, SN
+     - inout
+     - plates of the integration units on the OTA's summing nodes
+   * - FP, FN
+     - inout
+     - other plates of the integration units, to the OTA's outputs
+   * - VSS
+     - supply
+     - dummies, grounded lines, shield plane, fence and p-tap ring
+
+2.2 Units
+---------
+
+The units of the schematic are listed in the following table. The layout
+reads their size and count from the netlist of the schematic, and it
+refuses a dummy count that does not fill the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 10 10 8 30
+
+   * - Instances
+     - Top
+     - Bottom
+     - W (um)
+     - L (um)
+     - M
+     - Role
+   * - CP0 to CP3
+     - XP
+     - BP0 to BP3
+     - 8
+     - 8
+     - 1
+     - sampling and DAC units, P half
+   * - CN0 to CN3
+     - XN
+     - BN0 to BN3
+     - 8
+     - 8
+     - 1
+     - sampling and DAC units, N half
+   * - CIP, CIN
+     - SP, SN
+     - FP, FN
+     - 8
+     - 8
+     - 5
+     - integration units (N_i)
+   * - CD
+     - VSS
+     - VSS
+     - 8
+     - 8
+     - 26
+     - dummy ring
+
+2.3 Layout
+----------
+
+The layout is drawn by ``layoutkit/blocks/dac_array.py`` with the MIM array
+primitive. The units stand in 2 rows of 9 columns in the pattern below,
+where A, B, C and E are DAC units 0 to 3 and F the integration units, in
+capitals on the P half and in lower case on the N half. The top row is
+given first.
+
+.. list-table::
+   :widths: 10 10 10 10 10 10 10 10 10
+
+   * - F
+     - A
+     - F
+     - C
+     - F
+     - e
+     - f
+     - b
+     - f
+   * - F
+     - B
+     - F
+     - E
+     - f
+     - c
+     - f
+     - a
+     - f
+
+A grounded metal3 line and a grounded metal4 line run in every gap between
+units, between the outer units and the dummies, and between the dummies and
+the frame that ends them. Metal3 keeps Magic's 1.34 um from every MIM plate
+that is not its own. The generator brings each bottom plate up to a metal4
+strip on the right of the unit, and a grounded metal5 line covers every
+strip with the metal4 line beside it, so no top-plate line sees another
+unit's bottom plate. The bottom plates leave through a via2 stub onto a
+metal2 track in the channel under the metal3 line on their right, and the
+tracks run down to metal3 buses below the array. The top plates are cut up
+to metal5 lines over their own column, which run up to metal4 buses above
+it. A metal1 plane on VSS lies under the whole array, and a fence of
+stacked vias from metal1 to metal4 stands on a p-tap ring around it, with
+metal2 opened only where the tracks leave.
+
+.. image:: figures/dac_array.png
+   :width: 100%
+
+The cell measures 9459 um2. It is clean in the kit's KLayout DRC deck and in
+Magic's full rules, and it matches its schematic in LVS, in ``signoff run
+signoff/integrator.toml`` (signoff 1.6c) on 2026-12-20. The extraction
+keeps capacitance only, because Magic's resistance extraction can fail on a
+cell with no MOS device.
+
+2.4 Weights
+-----------
+
+The weight reader (``model/weights.py``) reads the flat extracted netlist
+that signoff writes and returns each unit's differential weight. Each term
+counts the MIM device at the capacitance that the kit's combined model gives
+its drawn size, 2 fF/um2 x (8 + 0.15) um x (8 + 0.15) um = 132.845 fF at tt,
+and adds every parasitic capacitor between the two nets. The ``dac_weights``
+bench reads the same netlist, prints the reader's figures and measures each
+weight again by an AC simulation, driving BPj and BNj by plus and minus half
+a volt and taking the charge into XP less the charge into XN. The figures in
+the following table were printed by ``signoff run signoff/integrator.toml``
+on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Reader
+     - AC charge
+     - Row
+   * - Weight of each of the units 0 to 3, tt
+     - 278.620 fF
+     - 278.620 fF
+     - within 1 %, 0 % measured
+   * - Spread, largest less smallest over the mean
+     - 0
+     -
+     - pending, see below
+   * - Largest bottom-plate to summing-node coupling
+     - 2.08 aF
+     - 2.08 aF
+     - at most 5 aF
+
+Each weight is two units of 132.845 fF plus the plate-to-plate capacitance
+that the extraction finds beside each unit, 6.480 fF for a unit in the lower
+row and 6.450 fF for one in the upper row. Every pair holds one unit of each
+row, so the four weights are equal. The spread is below the resolution of
+the extracted values, 0.01 aF or 4e-8 of a weight. The rooms that the design
+review gives the DAC schemes are about 3e-6 for fixed order and 1e-4 for
+DWA (DR-06), so the layout's own spread fits both. It becomes a row when the
+model study chooses the scheme, and until then it stands in
+``signoff/pending``. The kit's mismatch, not the layout, sets the weights'
+spread on silicon (Section 2.5), and the model study judges it with the
+Monte Carlo row of SR-01.
+
+The weights at the other corners move with the kit's capacitance per area,
+to 316.121 fF at ss_hot and 243.914 fF at ff_cold and ss_lowrc_125, which
+scales every unit alike. The reader counts the typical capacitance, so its
+comparison with the AC run is a row at tt only.
+
+A DAC bottom plate coupled to a summing node adds a charge that follows the
+change of its reference from one cycle to the next, which no unit selection
+cancels. The summing-node plates are the top plates of the integration
+units, which face only grounded lines, and the largest coupling from any DAC
+bottom plate to SP or SN is 2.08 aF, against the 5 aF that the row
+``dac_sum_coupling`` allows. It is found beside the units of the lower row
+only. The AC run reads the same 2.08 aF, which the row
+``dac_coupling_check`` holds to within 0.5 aF of the reader.
+
+2.5 Mismatch
+------------
+
+The ``dac_mc`` bench measures the capacitance of every DAC unit to its top
+net, C(BPj,XP) and C(BNj,XN), by AC simulation on the extracted array over
+the 50 mismatch samples of the locked row. The kit's model gives a unit the
+relative sigma 0.0047/sqrt(wc x lc) with wc = lc = 8.15 um, 577 ppm of the
+MIM alone. The 6.48 fF of parasitic beside the unit carries no mismatch, so
+the hand calculation for the measured capacitance is 577 ppm x 132.845 fF /
+139.325 fF = 550 ppm.
+
+The locked row takes one value a sample, so ``unit_ff`` is the capacitance
+of unit (seed - 1) mod 8, and over the 50 samples it pools every unit. Own
+rows hold each unit alone to the same limit, and the row
+``dac_mismatch_model`` holds the pooled figure to between 0.7 and 1.4 times
+the hand calculation, which catches a mismatch that is missing or doubled.
+The figures in the following table were printed by ``signoff run
+signoff/integrator.toml`` on 2026-12-20, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - sigma/mean
+     - Limit
+     - Row
+   * - ``unit_ff``, every unit pooled
+     - 509 ppm
+     - at most 3000 ppm
+     - ``dac_unit_sigma`` (locked)
+   * - ``unit_ff`` against the hand calculation of 550 ppm
+     - 509 ppm
+     - 385 to 770 ppm
+     - ``dac_mismatch_model``
+   * - Unit 0 to 3, P half
+     - 553, 544, 522, 574 ppm
+     - at most 3000 ppm
+     - ``dac_unit0_sigma`` to ``dac_unit3_sigma``
+   * - Unit 0 to 3, N half
+     - 535, 509, 524, 561 ppm
+     - at most 3000 ppm
+     - ``dac_unit4_sigma`` to ``dac_unit7_sigma``
+
+With 50 samples the estimate of a sigma is good to about 10 %, and every
+unit lies within 8 % of the hand calculation. The limit of 0.3 % is met
+with a factor of 5.4 to spare. The weight of a pair of units then varies by
+about 550 ppm / sqrt(2) = 390 ppm from chip to chip, far more than the
+layout's own spread, which is why the model study judges the unit selection
+scheme under Monte Carlo weights.

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. primitives.rst  Datasheet of the transistor and ring primitives
+.. primitives.rst  Datasheet of the transistor, ring and MIM primitives
 .. ----------------------------------------------------------------------------
 
 ===========================
@@ -7,8 +7,8 @@ layoutkit primitive library
 ===========================
 
 layoutkit draws SKY130 analog primitives from their xschem schematics. Each
-transistor is drawn by Magic's sky130 device generator, one unit at a time,
-and the units are placed, routed and tapped with klayout.db. The layout code
+transistor and MIM capacitor is drawn by Magic's sky130 device generator, one
+unit at a time, and the units are placed, routed and tapped with klayout.db. The layout code
 knows only the pattern of units and the instance names of the schematic. Every
 width, length, finger count and multiplier is read from the cell's netlist, so
 a size changed in the schematic changes the layout with it.
@@ -16,7 +16,9 @@ a size changed in the schematic changes the layout with it.
 Every figure in this datasheet was measured by ``signoff run
 signoff/primitives.toml`` (signoff 1.6c) inside ``bash .ci/run`` on a fresh
 clone, on 2026-12-20. That run ended with SIGNOFF PASS, with DRC (KLayout deck
-and Magic's full rules), LVS and extraction clean on all 16 cells.
+and Magic's full rules), LVS and extraction clean on all 16 cells. The MIM
+arrays of section 7 were added afterwards, and their figures come from the
+run named there.
 
 1 Construction
 ==============
@@ -500,7 +502,9 @@ file with klayout.db, finds every gate (poly over diffusion), and names it by
 its gate net and the nets of the diffusion on both sides. Gates with the same
 three nets form a group, dummies are left out, and every row must hold at
 least two groups whose area-weighted centres lie within 2.5 nm of each other. ``make``
-runs it on every cell before sign-off, and it measured 0.0 nm on all 16.
+runs it on every transistor cell before sign-off, and it measured 0.0 nm on
+all 16. The MIM arrays hold no gate, so they are left out, and their primitive
+checks the centroid of every group on the pattern instead.
 
 The check was compared with a hand calculation on pair_n1. Its units are
 1.87 um wide on a 2.21 um pitch after a 0.75 um tap column, so the A units at
@@ -510,3 +514,224 @@ has 4.0 um2 of gate. The check measures 7.21 um and 4.0 um2. A planted fault
 in each other's place. The check then finds the groups one pitch (2.21 um)
 apart and fails, in the unit tests and as a registered fault of the sign-off
 run.
+
+7 Common-centroid MIM arrays
+============================
+
+7.1 Construction
+----------------
+
+A MIM array is a grid of equal cap_mim_m3_1 units, each drawn by the kit's
+generator at the W and L of the schematic, with its bottom plate on metal3
+and its top plate on metal4. A ring of dummy units surrounds the grid, so
+every active unit sees the same neighbours on all four sides. Both plates of
+a dummy sit on the dummy net (VSS) and are tied outwards to the frame by 2 um
+bridges on metal3 and metal4.
+
+Every gap between two units, dummies included, holds a grounded metal3 line
+and a grounded metal4 line, and a 2.4 um frame on both layers ends them. The
+metal3 lines keep at least 1.34 um from every capm edge (Magic's spacing of
+the plate to other metal3) and 0.4 um from every bottom plate. The generator draws a
+metal4 strip on the bottom plate beside the top plate. A grounded metal5 line
+covers that strip and the metal4 line next to it, with via4 cuts down to the
+metal4 line, so no top-plate line passes over another unit's strip.
+
+The top plates are collected by metal5 lines 1.6 um wide that run over each
+column. A unit narrower than 5 um carries one line at the centre of its top
+plate, and a wider unit carries two, 1.6 um either side of the centre. Each
+unit's top plate has via4 cuts only to the line of its own net. A column can
+therefore hold the top plates of two nets, or of one net for units narrower
+than 5 um. The lines run up to one metal4 bus for each top net above the
+array.
+
+Each bottom plate drops through two via2 cuts to a metal2 stub and its own
+metal2 track (0.2 um on a 0.55 um pitch) in the channel on its right, under
+the grounded metal3 line. The lowest unit of a column takes the innermost
+track. The tracks run down to one metal3 bus for each bottom net below the
+array. Every bus has its pin at its left end.
+
+A metal1 plane under the whole array shields the bottom plates from the
+substrate. The outer 1.2 um of the frame carries the fence, a ring of metal1
+to metal4 joined by stacked via1, via2 and via3 cuts on a p-tap ring, all on
+the dummy net. Metal2 of the fence is opened where the tracks leave. The
+figure below shows mim_pair4.
+
+.. figure:: figures/mim_pair4.png
+   :width: 100 %
+
+   mim_pair4, 4 um units, pattern AbAb over BaBa, in a ring of 16 dummies.
+
+7.2 Groups and patterns
+-----------------------
+
+The array is drawn by ``mim_array.draw(netlist, cell, groups, pattern,
+dummy="CD")``, and ``mim_array.plan`` makes the same checks without drawing.
+Each capital letter of ``groups`` other than D maps to one or two instances of
+the schematic. The first instance is written in capitals in the pattern and
+the second in lower case, so a differential pair of groups, as in the DAC,
+places its P and N units under one letter. The pattern is a list of rows, the
+first at the top. Every instance has exactly as many units as its ``m`` in
+the netlist, and every group, both instances together, has its mean position
+at the centre of the array. The dummy instance has both plates on one net and
+exactly 2 (rows + columns) + 4 units, the count of the ring.
+
+The primitive refuses the inputs listed in the following table before it runs
+Magic or writes a file, apart from the two width ranges, which it finds on the
+generated unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Input
+     - Reason
+   * - a kit other than sky130A
+     - the layers, rules and generators are those of sky130A
+   * - no group, an empty group, a group of more than two instances, a letter
+       other than one capital, or the letter D
+     - a group is one or two instances under one letter, and D marks dummies
+   * - a size off the 0.01 um grid, under 2 um or over 30 um
+     - the centred unit's edges would leave the grid, or the kit has no such
+       device
+   * - a model other than cap_mim_m3_1, or units of different sizes
+     - the units would not match
+   * - an instance missing from the netlist or named twice, a pattern whose
+       rows differ in length, a letter that names no instance, or a count
+       that differs from the netlist
+     - the layout would not match the schematic
+   * - a group centred away from the centre of the array
+     - the pattern is not common-centroid
+   * - a dummy count other than that of the ring, or a dummy with its plates
+       on two nets
+     - the ring would be open or the dummies would not be grounded
+   * - a column holding the top plates of more nets than it has metal5 lines
+     - a top plate could not reach the line of its net
+   * - a unit width W from 2.0 um to 2.5 um, or from 5.0 um to 5.7 um
+     - the grounded metal5 line beside the strip, or its via4 cuts, would not
+       fit between the top-plate lines
+
+7.3 Signed-off arrays
+---------------------
+
+The signed-off arrays are listed in the following table. Each group's units
+are named with their count in parentheses, and each pattern is given from the
+top row down. The pitch includes the grounded lines and the tracks, and the
+area is that of the cell with its buses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Unit (um)
+     - Pitch (um)
+     - Group A
+     - Group B
+     - Top nets
+     - Pattern
+     - Area (um2)
+   * - mim_ratio1
+     - 6 x 6
+     - 10.45 x 9.68
+     - CA (4)
+     - CB (4)
+     - T
+     - ABBA, BAAB
+     - 3138.4
+   * - mim_ratio8
+     - 8 x 8
+     - 13.00 x 11.68
+     - CA (1)
+     - CB (8)
+     - T
+     - BBB, BAB, BBB
+     - 4585.7
+   * - mim_pair4
+     - 4 x 4
+     - 8.45 x 7.68
+     - CAP (2), CAN (2)
+     - CBP (2), CBN (2)
+     - TP (CAP, CBP), TN (CAN, CBN)
+     - AbAb, BaBa
+     - 2321.2
+
+The mim_ac bench (xschem/tb/mim_ac.sch) holds every port at 0 V, drives the
+top nets with an AC source at 1 MHz and reads the current of a 0 V source on
+each bottom net, so C = Im(I) / omega. For mim_ratio1 the ratio error is
+C(A)/C(B) - 1, and for mim_ratio8 it is C(B)/(8 C(A)) - 1. mim_pair4 is
+judged by its differential weights, wA = C(AP,TP) + C(AN,TN) - C(AP,TN) -
+C(AN,TP) and wB likewise, which the bench reads in one run with +1 on TP and
+-1 on TN. Its ratio error is wA/wB - 1. A gain-setting ratio of an SC stage
+may lose 0.5 % in all, so each row holds the ratio error within 0.5 % at every
+corner. The rows take no mismatch samples, so they judge the drawn ratio with
+its wiring.
+
+The figures below were measured by ``signoff run signoff/primitives.toml``
+(signoff 1.6c) on 2026-12-20, on the extracted netlists.
+The run ended with SIGNOFF PASS, with DRC, LVS and extraction clean on all 19
+cells. The ratio errors are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt (%)
+     - ss_hot (%)
+     - ff_cold (%)
+     - Limit (%)
+   * - mim_ratio1
+     - -0.00079
+     - -0.00069
+     - -0.00090
+     - 0.5
+   * - mim_ratio8
+     - -0.00744
+     - -0.00656
+     - -0.00850
+     - 0.5
+   * - mim_pair4
+     - -0.00105
+     - -0.00090
+     - -0.00122
+     - 0.5
+
+The errors stay below 0.01 %, because every unit of a cell sees the same
+neighbours and wiring to within about 10 aF. The largest, in mim_ratio8,
+comes from the centre unit, which the extraction gives 6.480 fF of wiring
+against 6.470 fF for each unit around it. In mim_pair4 a top-plate line
+couples under 4 aF to the bottom plates of the other half.
+
+The bench also prints the capacitance of one unit of group A at tt
+(unit_ff_CELL), which is compared in the following table with the model that
+signoff simulates, C = 2 fF/um2 (W + 0.15) (L + 0.15), plus the plate-to-plate
+capacitance that Magic extracts between the group's nets, divided by its
+units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Model (fF)
+     - Extracted wiring (fF)
+     - Hand total (fF)
+     - Measured (fF)
+   * - mim_ratio1
+     - 2 x 6.15 x 6.15 = 75.645
+     - 15.498 / 4 = 3.875
+     - 79.520
+     - 79.520
+   * - mim_ratio8
+     - 2 x 8.15 x 8.15 = 132.845
+     - 6.480 / 1 = 6.480
+     - 139.325
+     - 139.325
+   * - mim_pair4
+     - 2 x 4.15 x 4.15 = 34.445
+     - 3.745 / 2 = 1.872
+     - 36.317
+     - 36.317
+
+The wiring adds 4.9 % to 5.4 % to a unit, and the smaller the unit, the
+larger its share. At ss_hot the model takes 2.23 fF/um2 and 0.245 um, and
+at ff_cold 1.78 fF/um2 and 0.055 um, which gives 90.845 fF and 69.135 fF for
+the 6 um unit, as measured. The extracted wiring does not change with the
+corner.

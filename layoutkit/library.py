@@ -6,11 +6,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from layoutkit.primitives import mirror, pair, rings
+from layoutkit.primitives import mim_array, mirror, pair, rings
 from layoutkit.tech import LayoutError
 
 # Each cell's sizes come from build/netlist/CELL.spice; this table holds only
-# what the schematic cannot say: the family, the pattern and the ring nets.
+# what the schematic cannot say: the family, the pattern, the groups and the
+# ring nets.
 CELLS = {
     "pair_n1":        ("pair",   {"pattern": "DABBAD"}),
     "pair_n2":        ("pair",   {"pattern": "DABBAABBAD"}),
@@ -28,6 +29,12 @@ CELLS = {
     "dnw_pair_n1":    ("dnw",    {"inner": "pair_n1", "well": "VDD", "bulk": "VSS"}),
     "dnw_pair_n2":    ("dnw",    {"inner": "pair_n2", "well": "VDD", "bulk": "VSS"}),
     "dnw_mirror_n1":  ("dnw",    {"inner": "mirror_n1", "well": "VDD", "bulk": "VSS"}),
+    "mim_ratio1":     ("mim",    {"groups": {"A": ["CA"], "B": ["CB"]},
+                                  "pattern": ["ABBA", "BAAB"]}),
+    "mim_ratio8":     ("mim",    {"groups": {"A": ["CA"], "B": ["CB"]},
+                                  "pattern": ["BBB", "BAB", "BBB"]}),
+    "mim_pair4":      ("mim",    {"groups": {"A": ["CAP", "CAN"], "B": ["CBP", "CBN"]},
+                                  "pattern": ["AbAb", "BaBa"]}),
 }
 
 
@@ -41,6 +48,8 @@ def draw(name, netlists, cells=None):
     if family in ("pair", "mirror"):
         module = pair if family == "pair" else mirror
         return module.draw(path, name, options["pattern"])
+    if family == "mim":
+        return mim_array.draw(path, name, options["groups"], options["pattern"])
 
     inner_name = options["inner"]
     inner_family, inner_options = cells[inner_name]

@@ -16,10 +16,9 @@ PAIRS   = (("BP0", "BN0"), ("BP1", "BN1"), ("BP2", "BN2"), ("BP3", "BN3"))
 BOTTOMS = tuple(net for pair in PAIRS for net in pair)
 SUMS    = ("SP", "SN")
 
-# typical corner of the kit's sky130_fd_pr__cap_mim_m3_1 model
-CAMIMC = 2.00e-15     # F/um2
-CPMIMC = 0.19e-15     # F/um
-M3_DW  = -0.025       # um
+# typical corner of the kit's combined continuous MIM model
+SW_CAP_MIM_CA = 2.00e-15     # F/um2
+SW_CAP_MIM_DW = 0.15         # um
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -49,8 +48,8 @@ class Mim:
     m: float
 
     def farads(self):
-        wc, lc = self.w + M3_DW, self.l + M3_DW
-        return (CAMIMC * wc * lc + CPMIMC * 2 * (wc + lc)) * self.m
+        wc, lc = self.w + SW_CAP_MIM_DW, self.l + SW_CAP_MIM_DW
+        return SW_CAP_MIM_CA * wc * lc * self.m
 
 
 @dataclass

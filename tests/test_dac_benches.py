@@ -82,4 +82,29 @@ def test_cross_coupling_lowers_its_unit(setting):
     assert weights[1] == pytest.approx(weights[0] - 2, abs=1e-6)
     assert weights[2] == pytest.approx(weights[0], abs=1e-6)
     assert weights[3] == pytest.approx(weights[0], abs=1e-6)
-    assert len(printed(done.stdout, "weight_err_pct")) == 4
+
+    # the reader counts each MIM as the kit's typical model does
+    assert printed(done.stdout, "weight_err_pct") == pytest.approx([0] * 4, abs=1e-4)
+
+
+# ---- Summing-node coupling --------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [("3f", "2f"), ("2f", "3f")])
+def test_coupling_takes_the_largest(setting, case, first, second):
+    netlist = case(CASE, ("CX1 BP1 XN 2f\n", f"CX1 BP1 XN 2f\nCS1 BP0 SP {first}\n"
+                                             f"CS2 SN BN3 {second}\n"))
+    done = bench(setting, SIGNOFF_NETLIST=str(netlist))
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout, "sum_coupling_af") == pytest.approx([3000], abs=1e-6)
+    assert printed(done.stdout, "sum_coupling_ac_af") == pytest.approx([3000], abs=1e-3)
+    assert printed(done.stdout, "coupling_err_af") == pytest.approx([0], abs=1e-3)
+
+
+def test_coupling_through_a_floating_net_is_seen_by_ac_only(setting, case):
+    # 4 fF from BP0 to a floating piece and 4 fF from it to SP give 2 fF
+    netlist = case(CASE, ("CX1 BP1 XN 2f\n", "CX1 BP1 XN 2f\nCF1 BP0 a_1_2# 4f\n"
+                                             "CF2 a_1_2# SP 4f\n"))
+    done = bench(setting, SIGNOFF_NETLIST=str(netlist))
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout, "sum_coupling_ac_af") == pytest.approx([2000], rel=1e-3)
+    assert printed(done.stdout, "coupling_err_af") == pytest.approx([2000], rel=1e-3)

@@ -19,14 +19,18 @@ NAME = "dac_weights_case.spice"
 CASE = CASES / NAME
 
 # one 8 um by 8 um unit at the typical corner, in fF
-SIDE = 8 - 0.025
-UNIT = (2.00e-15 * SIDE * SIDE + 0.19e-15 * 2 * (SIDE + SIDE)) * 1e15
+SIDE = 8 + 0.15
+UNIT = 2.00e-15 * SIDE * SIDE * 1e15
 
 
 def kit_value(path, name):
+    """Typical value of a combined model parameter, {typical+corner_factor*0.0}."""
+    assert path.is_file(), f"{path} is missing"
     text = path.read_text()
-    match = re.search(rf"^\+\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([^+}}]+)\+corner_factor\*([^}}]+)\}}",
+                      text, re.MULTILINE)
     assert match, f"{name} is not in {path}"
+    assert weights.number(match[2]) == 0, f"{name} moves with the corner in {path}"
     return weights.number(match[1])
 
 
@@ -93,8 +97,8 @@ def test_missing_subcircuit_fails():
 # ---- Figures ----------------------------------------------------------------
 
 def test_spread_ignores_order():
-    values = [133.26225, 133.2623, 133.26221, 133.262255]
-    expected = (133.2623 - 133.26221) / (sum(values) / 4)
+    values = [132.84525, 132.8453, 132.84521, 132.845255]
+    expected = (132.8453 - 132.84521) / (sum(values) / 4)
     assert weights.spread(values) == pytest.approx(expected, rel=1e-9)
     assert weights.spread(values) == weights.spread(values[::-1])
 
@@ -136,17 +140,29 @@ def test_reading_error_exits_nonzero(tmp_path):
 def test_constants_agree_with_kit():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
-    kit = Path(root) / "sky130A"
-    spice = kit / "libs.tech" / "ngspice"
-    typical = spice / "r+c" / "res_typical__cap_typical__lin.spice"
-    assert kit_value(typical, "camimc") == pytest.approx(weights.CAMIMC, rel=1e-12)
-    assert kit_value(typical, "cpmimc") == pytest.approx(weights.CPMIMC, rel=1e-12)
-    dw = kit_value(spice / "sky130_fd_pr__model__r+c.model.spice", "m3_dw")
-    assert dw * 1e6 == pytest.approx(weights.M3_DW, rel=1e-12)
+    combined = Path(root) / "sky130A" / "libs.tech" / "combined"
+    continuous = combined / "continuous"
+    nominal = continuous / "parameters_cap_nom.spice"
+    assert kit_value(nominal, "sw_cap_mim_ca") == pytest.approx(weights.SW_CAP_MIM_CA, rel=1e-12)
+    assert kit_value(nominal, "sw_cap_mim_dw") * 1e6 == pytest.approx(weights.SW_CAP_MIM_DW, rel=1e-12)
 
-    # the formula leaves out tol_m3, so it must stay zero at the typical corner
-    assert kit_value(spice / "r+c" / "res_typical__cap_typical.spice", "tol_m3") == 0
-    model = (kit / "libs.ref" / "sky130_fd_pr" / "spice" / f"{weights.MIM}.model.spice").read_text()
-    for line in ("wc = 'w+m3_dw*1e6+tol_m3*1e6'", "lc = 'l+m3_dw*1e6+tol_m3*1e6'",
-                 "carea = 'camimc*(wc)*(lc)'", "cperim = 'cpmimc*((wc)+(lc))*2'"):
-        assert line in model, f"the kit's MIM model no longer has {line!r}"
+    # the typical section must take the nominal capacitor parameters
+    library = combined / "sky130.lib.spice"
+    assert library.is_file(), f"{library} is missing"
+    section = re.search(r"(?ms)^\.lib tt\s*$(.*?)^\.endl", library.read_text())
+    assert section, f"{library} has no tt section"
+    assert ".include continuous/parameters_cap_nom.spice" in section[1].splitlines()
+
+    # one capacitor of area only, so the reader adds no perimeter term
+    models = continuous / "models_capacitors.spice"
+    assert models.is_file(), f"{models} is missing"
+    model = re.search(rf"(?ms)^\.subckt\s+{weights.MIM}\b(.*?)^\.ends", models.read_text())
+    assert model, f"{models} has no {weights.MIM}"
+    text = re.sub(r"\s+", " ", re.sub(r"\n\+", " ", model[1]))
+    for part in (".param wc = {w+sw_cap_mim_dw*1e6}", "lc = {l+sw_cap_mim_dw*1e6}",
+                 "carea = {sw_cap_mim_ca*wc*lc*(1+"):
+        assert part in text, f"the kit's MIM model no longer has {part!r}"
+    elements = [line.split() for line in model[1].splitlines()[1:]
+                if line.strip() and line.strip()[0] not in ".+*"]
+    assert elements == [["c1", "c0", "c1", "c", "=", "{carea}"]], \
+        f"the kit's MIM model holds more than its area capacitor: {elements}"

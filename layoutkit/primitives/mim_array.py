@@ -22,6 +22,7 @@ STUB_CUTS = 2            # via2 cuts from a bottom plate down to its stub
 TOP_LINE = 1.60          # metal5 line over a column of top plates
 TOP_SLOT = 1.60          # top plate centre to each of two metal5 lines
 TWO_LINES_MIN = 5.0      # narrowest unit whose top plate lands two metal5 lines
+LINE_END = 0.20          # metal5 line below the lowest top plate, past its cuts
 BRIDGE = 2.00            # a dummy's ties to the grounded lines
 FRAME = 2.40             # grounded ring that ends every line
 FENCE = 1.20             # outer part of the frame that carries the fence
@@ -287,13 +288,22 @@ def _strip_shields(layout, shapes, step, origin, slots, frame, columns):
     space = tech.SPACE["met5"]
     reach = TOP_SLOT + TOP_LINE / 2 if slots == 2 else TOP_LINE / 2
     centre = shapes.top.center().x
-    left = max(shapes.strip.left - 0.10, centre + reach + space)
-    right = min(step.x + centre - reach - space, step.x + step.line4[1])
+    left = tech.snap(max(shapes.strip.left - 0.10, centre + reach + space))
+    right = tech.snap(min(step.x + centre - reach - space, step.x + step.line4[1]))
     cut, gap, below, above = tech.CUTS["met4"][1:]
     if right - left < max(TOP_LINE, cut + 2 * above) - 1e-9:
         raise LayoutError(f"no room for a grounded metal5 line beside the strip of a "
                           f"{shapes.top.width():.2f} um top plate")
-    middle = tech.snap((max(left, step.line4[0]) + right) / 2)
+
+    # The cuts are centred on the part of the line over the metal4 line, and
+    # held back from the metal5 edge by its enclosure, which a 6 um unit
+    # would miss by 5 nm.
+    lowest = max(left + above, step.line4[0] + below) + cut / 2
+    highest = min(right - above, step.x + step.line4[1] - below) - cut / 2
+    if highest < lowest - 1e-9:
+        raise LayoutError(f"no room for the via4 cuts of the grounded metal5 line beside "
+                          f"the strip of a {shapes.top.width():.2f} um top plate")
+    middle = tech.snap(min(max((max(left, step.line4[0]) + right) / 2, lowest), highest))
     bottom, top = frame[1] + FRAME / 2, frame[3] - FRAME / 2
     for column in range(-1, columns + 1):
         x = origin(column, 0)[0]
@@ -362,7 +372,7 @@ def _top_lines(layout, arranged, shapes, origin):
         nets = _nets(arranged.pins, {line[column].top for line in arranged.grid})
         slots = [nets[index % len(nets)] for index in range(len(offsets))]
         x0, _ = origin(column, 0)
-        start = origin(column, -1)[1] + top.center().y
+        start = origin(column, 0)[1] + top.bottom - LINE_END
         for offset, net in zip(offsets, slots):
             x = tech.snap(x0 + top.center().x + offset)
             lines.setdefault(net, []).append((x, start))

@@ -76,29 +76,62 @@ C {code.sym} -400 300 0 0 {name=banner only_toplevel=false place=header value="*
 C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control
   set numdgt = 12
 
+  * ngspice quietly replaces a seed that is not a positive whole number,
+  * so the deck stops unless the seed in use is the one that was set.
+  if $?seed = 0
+    echo Error: no seed is set
+    quit 1
+  end
+  strcmp seed_differs $seed $rndseed
+  if $seed_differs <> 0
+    echo Error: ngspice runs seed $rndseed, not the seed $seed that was set
+    quit 1
+  end
+
+  * The locked row reads one value a sample, so unit_ff rotates to pool every unit while unitJ_ff hold each alone
   * P half, drive on XP
   ac lin 1 1meg 1meg
   let omega = 2*pi*real(frequency)
-  let unit_ff = 1e15*imag(i(vbp0))/omega
-  print unit_ff
-  let unit_ff = 1e15*imag(i(vbp1))/omega
-  print unit_ff
-  let unit_ff = 1e15*imag(i(vbp2))/omega
-  print unit_ff
-  let unit_ff = 1e15*imag(i(vbp3))/omega
-  print unit_ff
+  let unit0_ff = 1e15*imag(i(vbp0))/omega
+  let unit1_ff = 1e15*imag(i(vbp1))/omega
+  let unit2_ff = 1e15*imag(i(vbp2))/omega
+  let unit3_ff = 1e15*imag(i(vbp3))/omega
+  print unit0_ff
+  print unit1_ff
+  print unit2_ff
+  print unit3_ff
+  let choice = ($rndseed - 1) % 8
+  if choice < 4
+    let half = vector(4)
+    let half[0] = unit0_ff
+    let half[1] = unit1_ff
+    let half[2] = unit2_ff
+    let half[3] = unit3_ff
+    let unit_ff = half[choice]
+    print unit_ff
+  end
 
   * N half, drive moved to XN
   alter vxp acmag = 0
   alter vxn acmag = 1
   ac lin 1 1meg 1meg
   let omega = 2*pi*real(frequency)
-  let unit_ff = 1e15*imag(i(vbn0))/omega
-  print unit_ff
-  let unit_ff = 1e15*imag(i(vbn1))/omega
-  print unit_ff
-  let unit_ff = 1e15*imag(i(vbn2))/omega
-  print unit_ff
-  let unit_ff = 1e15*imag(i(vbn3))/omega
-  print unit_ff
+  let unit4_ff = 1e15*imag(i(vbn0))/omega
+  let unit5_ff = 1e15*imag(i(vbn1))/omega
+  let unit6_ff = 1e15*imag(i(vbn2))/omega
+  let unit7_ff = 1e15*imag(i(vbn3))/omega
+  print unit4_ff
+  print unit5_ff
+  print unit6_ff
+  print unit7_ff
+  let choice = ($rndseed - 1) % 8
+  if choice >= 4
+    let half = vector(4)
+    let half[0] = unit4_ff
+    let half[1] = unit5_ff
+    let half[2] = unit6_ff
+    let half[3] = unit7_ff
+    let unit_ff = half[choice - 4]
+    print unit_ff
+  end
 .endc"}
