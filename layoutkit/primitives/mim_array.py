@@ -325,8 +325,7 @@ def _dummy_ties(layout, shapes, step, origin, rows, columns):
                 layout.box("met3", x + cx3 - half, y + m3.top, x + cx3 + half, y + step.row3[0])
                 layout.box("met4", x + cx4 - half, y + top.top, x + cx4 + half, y + step.row4[0])
             elif row == -1:
-                layout.box("met3", x + cx3 - half, y + step.y + step.row3[1] - step.y,
-                           x + cx3 + half, y + m3.bottom)
+                layout.box("met3", x + cx3 - half, y + step.row3[1], x + cx3 + half, y + m3.bottom)
                 layout.box("met4", x + cx4 - half, y + step.row4[1], x + cx4 + half,
                            y + top.bottom)
             elif column == -1:
