@@ -14,11 +14,10 @@ width, length, finger count and multiplier is read from the cell's netlist, so
 a size changed in the schematic changes the layout with it.
 
 Every figure in this datasheet was measured by ``signoff run
-signoff/primitives.toml`` (signoff 1.6c) inside ``bash .ci/run`` on a fresh
-clone, on 2026-12-20. That run ended with SIGNOFF PASS, with DRC (KLayout deck
-and Magic's full rules), LVS and extraction clean on all 16 cells. The MIM
-arrays of section 7 were added afterwards, and their figures come from the
-run named there.
+signoff/primitives.toml`` (signoff 1.6c) on 2026-12-20, on the commit that
+added the MIM arrays of section 7. That run ended with SIGNOFF PASS, with DRC
+(KLayout deck and Magic's full rules), LVS and extraction clean on all 19
+cells.
 
 1 Construction
 ==============
@@ -247,50 +246,50 @@ the gate area of one side. The results are given in the following table.
    * - pair_n1
      - 4
      - 3.54
-     - 3.53
-     - -10.00
-     - 11.15
+     - 3.24
+     - -10.17
+     - 9.28
      - 16
    * - pair_n2
      - 8
      - 2.50
-     - 1.58
-     - -3.72
-     - 5.79
+     - 1.82
+     - -5.00
+     - 5.89
      - 11
    * - pair_n3
      - 8
      - 2.50
-     - 2.21
-     - -6.66
-     - 6.62
+     - 1.96
+     - -6.05
+     - 5.74
      - 11
    * - pair_p1
      - 4
      - 3.54
-     - 4.51
-     - -12.81
-     - 14.25
+     - 3.15
+     - -9.34
+     - 9.55
      - 16
    * - pair_p2
      - 8
      - 2.50
-     - 2.54
-     - -7.50
-     - 7.72
+     - 3.07
+     - -8.69
+     - 9.74
      - 11
    * - pair_p3
      - 20
      - 1.58
-     - 1.76
-     - -5.79
-     - 4.75
+     - 2.09
+     - -5.94
+     - 6.58
      - 7
 
-The nfet pairs come out at or below the estimate. The pfet pairs come out
-up to 27 % above it, so pair_p1 keeps the least margin (14.25 mV against
-16 mV). With 30 samples the measured sigma itself carries about 13 % of
-statistical uncertainty.
+The nfet pairs come out below the estimate. The pfet pairs pair_p2 and
+pair_p3 come out 23 % and 32 % above it, so pair_p3 keeps the least margin
+(6.58 mV against 7 mV). With 30 samples the measured sigma itself carries
+about 13 % of statistical uncertainty.
 
 3 Cascode current mirrors
 =========================
@@ -326,28 +325,28 @@ are L = 2 um and the cascodes L = 1.5 um, each unit with two fingers.
      - 2
      - 2, 2
      - DABBAD
-     - 370.6
+     - 378.5
    * - mirror_n2
      - nfet_01v8
      - 1:2
      - 2
      - 2, 4
      - DBABBABD
-     - 482.8
+     - 493.2
    * - mirror_p1
      - pfet_01v8
      - 1:1
      - 8
      - 2, 2
      - DABBAD
-     - 596.2
+     - 604.1
    * - mirror_p2
      - pfet_01v8
      - 1:2
      - 8
      - 2, 4
      - DBABBABD
-     - 776.4
+     - 786.8
 
 The mirror_dc bench feeds 10 uA into IIN, biases VBC at 1.1 V (nfet) or
 VDD - 1.45 V (pfet), and sweeps the output from 0.6 V to 1.2 V. It reports
@@ -435,16 +434,16 @@ the bench of the cell inside it.
      - pair_n1
      - VSS
      - 152.8
-     - offset -10.96 to 10.03 mV (limit 16)
+     - offset -8.69 to 10.09 mV (limit 16)
    * - ring_mirror_n2
      - mirror_n2
      - VSS
-     - 619.9
+     - 630.7
      - Rout 15.5 MOhm at ss_hot (limit 5)
    * - ring_mirror_p1
      - mirror_p1
      - VSS
-     - 721.8
+     - 730.3
      - Rout 62.8 MOhm at ff_cold (limit 10)
 
 5 Deep n-well isolation
@@ -478,21 +477,20 @@ The signed-off cells are listed in the following table.
      - pair_n1
      - VDD
      - 374.0
-     - offset -9.58 to 9.61 mV (limit 16)
+     - offset -10.55 to 9.07 mV (limit 16)
    * - dnw_pair_n2
      - pair_n2
      - VDD
      - 626.5
-     - offset -8.92 to 8.90 mV (limit 11)
+     - offset -7.77 to 8.57 mV (limit 11)
    * - dnw_mirror_n1
      - mirror_n1
      - VDD
-     - 870.2
+     - 880.0
      - Rout 30.9 MOhm at ss_hot (limit 10)
 
-dnw_pair_n2 holds the same pair as pair_n2 but shows a sigma of 2.97 mV
-against 1.58 mV, which is within the spread expected of two sets of 30
-samples.
+dnw_pair_n2 holds the same pair as pair_n2 but shows a sigma of 2.72 mV
+against 1.82 mV, a difference that two sets of 30 samples can show.
 
 6 Centroid check
 ================
