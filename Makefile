@@ -28,7 +28,7 @@ BLOCKS   := $(shell $(PYTHON) -c 'from layoutkit.blocks import BLOCKS; print(*BL
 ifeq ($(strip $(BLOCKS)),)
 $(error no block list: layoutkit.blocks cannot be imported with $(PYTHON))
 endif
-BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac
+BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac pair_mc mirror_dc
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice)
 BENCH_FILES   := $(BENCHES:%=$(BUILD)/benches/%.spice)
 

@@ -225,13 +225,14 @@ one unit and m the number of units on each side.
      - DABBAABBAD
      - 235.0
 
-The pair_mc bench holds both drains of every pair at a fixed voltage, feeds
-20 uA into the common source, and sweeps the B gate against the A gate at
-0.9 V (nfet) or 0.45 V (pfet). The input offset is the gate difference at
-which both drain currents are equal. Each row takes 30 mismatch samples at tt
-and holds the mean plus and minus 3 sigma within a limit of 1.5 times the
-Pelgrom estimate, sigma = AVt sqrt(2) / sqrt(W L) with AVt = 5 mV um and W L
-the gate area of one side. The results are given in the following table.
+The pair_mc bench (xschem/tb/pair_mc.sch) holds both drains of every pair at a
+fixed voltage, feeds 20 uA into the common source, and sweeps the B gate
+against the A gate at 0.9 V (nfet) or 0.45 V (pfet). The input offset is the
+gate difference at which both drain currents are equal. Each row takes 30
+mismatch samples at tt and holds the mean plus and minus 3 sigma within a
+limit of 1.5 times the Pelgrom estimate, sigma = AVt sqrt(2) / sqrt(W L) with
+AVt = 5 mV um and W L the gate area of one side. The results are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -348,12 +349,12 @@ are L = 2 um and the cascodes L = 1.5 um, each unit with two fingers.
      - DBABBABD
      - 786.8
 
-The mirror_dc bench feeds 10 uA into IIN, biases VBC at 1.1 V (nfet) or
-VDD - 1.45 V (pfet), and sweeps the output from 0.6 V to 1.2 V. It reports
-the ratio error at 0.9 V and the output resistance from 0.8 V to 1.0 V. The
-rows hold the ratio error within 0.5 % and the output resistance at or above
-100 V over the output current at each corner. The results are given in the
-following table.
+The mirror_dc bench (xschem/tb/mirror_dc.sch) feeds 10 uA into IIN, biases VBC
+at 1.1 V (nfet) or VDD - 1.45 V (pfet), and sweeps the output from 0.6 V to
+1.2 V. It reports the ratio error at 0.9 V and the output resistance from
+0.8 V to 1.0 V. The rows hold the ratio error within 0.5 % and the output
+resistance at or above 100 V over the output current at each corner. The
+results are given in the following table.
 
 .. list-table::
    :header-rows: 1
