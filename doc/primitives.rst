@@ -733,3 +733,177 @@ larger its share. At ss_hot the model takes 2.23 fF/um2 and 0.245 um, and
 at ff_cold 1.78 fF/um2 and 0.055 um, which gives 90.845 fF and 69.135 fF for
 the 6 um unit, as measured. The extracted wiring does not change with the
 corner.
+
+8 Ring check
+============
+
+``python3 -m layoutkit.checks.rings`` reads the GDS of a ring cell against a
+fixed list of the rings that it must hold (layoutkit/checks/rings.toml). A
+ring is found as a tap polygon with a hole, so a ring that is open on any side
+is not a ring at all. Its tap must carry one implant all the way round (p+ for
+a p-tap ring, n+ for an n-tap ring), with closed loops of local interconnect
+and metal1 over it, and every point of it must lie within 0.5 um of a licon
+and of an mcon. Its net is the label that the extraction reaches through those
+contacts and metal. An n-tap ring must also sit on a closed n-well ring, with
+deep n-well under the whole of the n-well ring's hole.
+
+The block that a ring guards is found from its devices, not from the ring
+code. Every gate (poly over diffusion) is a device, named by the nets of its
+gate and of the diffusion on both sides. The list names each block by its own
+nets, and a block is every device reached from those nets through nets that
+are not boundary nets (VSS and VDD in the library). Devices on boundary nets
+only, such as the shorted dummies at the ends of a row, join the block of the
+nearest device within 1 um. A ring must enclose every device of its blocks and
+no device of another listed block, and on its farthest side its inner edge
+must lie within the entry's limit of the blocks' devices. The entries are
+matched to rings one to one, the tightest limit first, so no ring counts for
+two entries. An outer ring therefore cannot stand in for a deleted inner one:
+it is either past the inner entry's limit or it encloses another block. The
+same list format holds several blocks and a ring around a group of them, which
+is what the integrator's layout check needs.
+
+Given the extracted netlist of the same cell (``--netlist``), the check also
+requires that it holds the cell and exactly as many transistors as the GDS, so
+the layout that is checked is the one that signoff extracted. The check prints
+a line for each ring and ``missing_CELL = N``, the number of entries not
+matched. It exits with 1 when a layout, the list or the netlist cannot be
+read.
+
+Each limit is the drawn distance from the devices to the ring's inner edge,
+rounded up to the next half micrometre, plus 0.5 um. The drawn distance is set
+by the cell's routing columns and tracks, because a ring is drawn 0.6 um
+outside the cell's drawn extent, not outside its devices. Every limit stays
+below the distance of the next ring of the same kind, which in a deep n-well
+cell lies 3.3 um further out. The list and the figures measured by ``signoff
+run signoff/primitives.toml`` (signoff 1.6c) on 2026-12-20 are given in the
+following table. That run ended with SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ring
+     - Kind
+     - Net
+     - Tap outer box (um)
+     - Distance (um)
+     - Limit (um)
+   * - ring_pair_n1
+     - guard
+     - p-tap
+     - VSS
+     - (-2.21, -1.01; 15.555, 7.22)
+     - 2.630
+     - 3.5
+   * - ring_mirror_n2
+     - guard
+     - p-tap
+     - VSS
+     - (-4.61, -1.25; 45.475, 11.03)
+     - 4.950
+     - 5.5
+   * - ring_mirror_p1
+     - guard
+     - p-tap
+     - VSS
+     - (-4.61, -1.25; 34.36, 17.12)
+     - 4.950
+     - 5.5
+   * - dnw_pair_n1
+     - pwell
+     - p-tap
+     - VSS
+     - (-2.21, -1.01; 15.555, 7.22)
+     - 2.630
+     - 3.5
+   * - dnw_pair_n1
+     - well
+     - n-tap over deep n-well
+     - VDD
+     - (-3.645, -2.445; 16.99, 8.655)
+     - 4.065
+     - 5.0
+   * - dnw_pair_n1
+     - substrate
+     - p-tap
+     - VSS
+     - (-5.545, -4.345; 18.89, 10.555)
+     - 5.965
+     - 6.5
+   * - dnw_pair_n2
+     - pwell
+     - p-tap
+     - VSS
+     - (-2.21, -1.01; 35.145, 6.22)
+     - 2.630
+     - 3.5
+   * - dnw_pair_n2
+     - well
+     - n-tap over deep n-well
+     - VDD
+     - (-3.645, -2.445; 36.58, 7.655)
+     - 4.065
+     - 5.0
+   * - dnw_pair_n2
+     - substrate
+     - p-tap
+     - VSS
+     - (-5.545, -4.345; 38.48, 9.555)
+     - 5.965
+     - 6.5
+   * - dnw_mirror_n1
+     - pwell
+     - p-tap
+     - VSS
+     - (-4.61, -1.25; 34.305, 11.03)
+     - 4.950
+     - 5.5
+   * - dnw_mirror_n1
+     - well
+     - n-tap over deep n-well
+     - VDD
+     - (-6.045, -2.685; 35.74, 12.465)
+     - 6.385
+     - 7.0
+   * - dnw_mirror_n1
+     - substrate
+     - p-tap
+     - VSS
+     - (-7.945, -4.585; 37.64, 14.365)
+     - 8.285
+     - 9.0
+
+Each cell has a command bench, rings_CELL, which runs the check on
+build/gds/CELL.gds with the cell's extracted netlist, and a row CELL_rings
+that allows no missing ring. signoff takes one cell for each command bench, so
+there are six benches. All six rows measured 0 at every corner, because no
+corner changes the GDS.
+
+The ring box was compared with a hand calculation on ring_pair_n1. The drawn
+extent of pair_n1 is 15.745 um by 6.21 um from (-1.2, 0), where its routing
+column starts. The ring's inner edge lies RING_CLEARANCE = 0.6 um outside it
+and its tap is TAP_WIDTH = 0.41 um wide, so the tap's outer box is the extent
+grown by 1.01 um, (-2.21, -1.01; 15.555, 7.22), 17.765 um by 8.23 um. The
+check finds that box, and with the implant's 0.125 um beyond the tap the cell
+is 18.015 um by 8.48 um, the 152.8 um2 of section 4. The unit tests make the
+same comparison on the test pair.
+
+The unit tests (tests/test_ring_check.py) draw their layouts with layoutkit
+around the pair of tests/cases/pair_case.spice and take shapes out of them.
+Each of the four sides is deleted in turn from a p-tap ring, from each of
+the three rings of a deep n-well cell and from its n-well ring, and the deep
+n-well is deleted. A ring on the wrong net, a ring around the wrong block, an
+inner ring deleted inside an intact outer ring (two blocks, each with its own
+ring, in one outer ring), and a deep n-well cell's p-well ring deleted inside
+its substrate ring must each leave one ring missing. A garbled GDS, a
+truncated GDS, a missing file and an extracted netlist that disagrees with the
+layout must each stop the check.
+
+A planted fault (tests/faults/ring_side_deleted.patch) draws the ring of
+ring_mirror_n2 without its right side: tap, implant, li, metal1 and that
+side's cuts. DRC and LVS of the faulted ring_mirror_n2 alone (``signoff run
+--only drc,lvs`` on a copy of the configuration narrowed to that cell) still
+passed, because the cell keeps its own taps and the open ring is still one VSS
+net. In the sign-off run above the fault was caught by ring_mirror_n2_rings,
+which measured 1 missing ring at every corner ("open: the tap around mirror
+has no hole").
