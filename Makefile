@@ -28,7 +28,7 @@ BLOCKS   := $(shell $(PYTHON) -c 'from layoutkit.blocks import BLOCKS; print(*BL
 ifeq ($(strip $(BLOCKS)),)
 $(error no block list: layoutkit.blocks cannot be imported with $(PYTHON))
 endif
-BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac
+BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac res_dc
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice)
 BENCH_FILES   := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
@@ -68,14 +68,15 @@ layouts: $(NETLIST_FILES)
 	$(PYTHON) -m layoutkit.blocks $(NETLISTS) $(LAYOUTS)
 
 # every matched pair of device groups must share one centroid on the GDS
-# (the check reads transistor gates, so the MIM arrays are left out, and
-# their primitive refuses a pattern that is not common-centroid)
-GATED := $(filter-out mim_% dac_array,$(CELLS) $(BLOCKS))
+# (the check reads transistor gates, so the MIM arrays and resistor strings
+# are left out, and their primitives refuse a pattern that is not
+# common-centroid)
+GATED := $(filter-out mim_% res_% dac_array,$(CELLS) $(BLOCKS))
 centroids: layouts
 	$(PYTHON) -m layoutkit.checks.centroid $(GATED:%=$(LAYOUTS)/%.gds)
 
 # datasheet pictures, committed with this rule as their generator
-PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 ota dac_array
+PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 res_ref ota dac_array
 SCHEMATICS := ota_core ota_bias
 pictures: layouts
 	$(PYTHON) -m layoutkit.render doc/figures $(PICTURES:%=$(LAYOUTS)/%.gds)

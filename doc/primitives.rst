@@ -733,3 +733,279 @@ larger its share. At ss_hot the model takes 2.23 fF/um2 and 0.245 um, and
 at ff_cold 1.78 fF/um2 and 0.055 um, which gives 90.845 fF and 69.135 fF for
 the 6 um unit, as measured. The extracted wiring does not change with the
 corner.
+
+8 res_high_po strings
+=====================
+
+8.1 Construction
+----------------
+
+A string cell is one row of equal res_high_po segments, each drawn by the
+kit's generator at the W and L of the schematic without its guard ring. The
+poly bodies stand side by side 0.48 um apart, and a dummy segment with every
+terminal on VSS ends the row on each side. P-tap columns stand 0.48 um beyond
+the dummies, and one p+ implant box and one rpm box cover the whole row. The
+generator's rpm marker reaches only 0.2 um past a 1.41 um segment, so without
+the common box the gaps between markers would fall under the marker's 0.84 um
+spacing. A p-tap ring on VSS runs 0.6 um outside the row, as in section 4.
+
+The segments are connected in series as the schematic says. The primitive
+walks each string from one end to the other and places its joints alternately
+above and below the row. Every end pad rises or drops on metal1 to a metal2
+track of its net, one track for each net along the whole row, so each joint
+is a tap on a track of its own. The cell pins every end and every tap on its
+track, and any of them can be taken by the block above, for example to move
+VCMO by one tap. VSS, which lands above and below the row, is joined by a
+metal3 strap on the left and is also pinned on the ring. The figure below
+shows res_ref.
+
+.. figure:: figures/res_ref.png
+   :width: 100 %
+
+   res_ref, twenty 0.69 x 18 um segments and the VCMI segment, pattern
+   DABBAABBAABIBAABBAABBAD.
+
+Two strings, or two parts of one string, that must match are given as groups,
+each a letter mapped to the instances of one series string, and are
+interleaved by a pattern of one letter per segment with D for the dummies.
+The pattern must start and end with D, hold as many segments of each group as
+the group has instances, and give every group the same mean position. In
+res_ref the upper half of the reference string (A, VREFP to VCMO) and the
+lower half (B, VCMO to VREFN) are interleaved on both sides of the centre, so
+the VCMO tap does not follow a gradient along the row.
+
+VCMI is taken from the VREFN end of res_ref through a segment of its own (RI,
+group I, in the middle of the row). RI carries no DC current, so VCMI sits at
+VREFN. The charge that the top-plate switches draw from VCMI comes from the
+decoupling capacitor of VCMI and reaches VREFN only through RI, which filters
+the kicks before they reach the reference that the DAC also uses. A second
+pin on the VREFN net itself could not be told apart from VREFN in the
+schematic or by LVS.
+
+The primitive is called as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Call
+     - Result
+   * - ``resistor.draw(netlist, cell, pattern, groups, dummy)``
+     - a string cell in its p-tap ring, with a pin on every end and tap
+   * - ``resistor.place(layout, netlist, cell, pattern, groups, dummy, x,
+       y)``
+     - the row drawn into ``layout`` without straps or pins, returned as a
+       list of one row
+   * - ``resistor.plan(netlist, cell, pattern, groups, dummy)``
+     - the ports, the body net and the segments in row order, drawing
+       nothing
+   * - ``resistor.taps(segments)``
+     - the joints inside each string, in row order
+
+The OTA's bias cell places its constant-gm resistor (S, two segments) and the
+two five-segment strings of its cascode replicas (N and P) with
+``resistor.place``. Two groups of five cannot share a centre with a pair in
+twelve places, so RD1 of ota_bias has a multiplier of 2 and its second
+dummy stands between the two S segments, in the pattern DNPPNNSDSPPPNND. The
+row is one segment longer than before and narrower than the transistor rows
+of the bias cell, so the OTA keeps its extent.
+
+The primitive refuses the inputs listed in the following table before it runs
+Magic or writes a file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Input
+     - Reason
+   * - a kit other than sky130A
+     - the layers, rules and generators are those of sky130A
+   * - a W or L off the 0.005 um grid, a width other than the generator's
+       0.35, 0.69, 1.41, 2.85 and 5.73 um, or an L under 0.5 um
+     - the generator cannot draw the segment
+   * - a model other than res_high_po, an instance missing from the netlist
+       or named twice, no group, a group letter other than one letter, the
+       letter D, or an empty group
+     - the layout would not match the schematic
+   * - segments of different W or L, dummies included, or a segment with a
+       multiplier other than 1
+     - the strings would not match segment for segment
+   * - a group whose segments are not one series string, or a shorted
+       segment
+     - the string cannot be walked from one end to the other
+   * - a segment off the body net, or a dummy with a terminal off it
+     - the row has one implant and one tap net
+   * - an empty pattern, a letter that names no group, no dummy at an end,
+       counts that differ from the netlist, or group centres apart
+     - the pattern is not common-centroid
+   * - a tap that is not a port of the cell (``draw`` only)
+     - a string cell gives every tap its pin
+
+The centroid check of section 6 reads transistor gates, so the string cells
+are left out of it, and the primitive checks the centroid on the pattern.
+
+8.2 Signed-off strings
+----------------------
+
+The signed-off strings are listed in the following table. Every segment of a
+cell has the same W and L, and the dummies are counted apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Segment W x L (um)
+     - Segments
+     - Pattern
+     - Taps
+     - Area (um2)
+   * - res_ref
+     - 0.69 x 18
+     - 10 (A), 10 (B), 1 (I)
+     - DABBAABBAABIBAABBAABBAD
+     - T1 to T19 with VCMO in the place of T10, and VCMI
+     - 1166.9
+   * - res_pair
+     - 0.69 x 18
+     - 4 (A), 4 (B)
+     - DABBAABBAD
+     - A1 to A3, B1 to B3
+     - 509.3
+   * - res_wide
+     - 1.41 x 20
+     - 4 (A), 4 (B)
+     - DABBAABBAD
+     - T1 to T7 with the midpoint T4
+     - 766.0
+
+res_ref is the reference string of the integrator. It runs from VREFP
+(1.35 V) to VREFN (0.45 V) through 180 kOhm, so it draws 5 uA, and VCMO is its
+midpoint at 0.9 V. res_pair is a matched pair of the kind of the OTA's
+replica strings, with its ends on A0, A4, B0 and B4. res_wide is a divider of
+1.41 um segments from T8 to T0.
+
+8.3 Totals and tap ratios
+-------------------------
+
+The res_dc bench (xschem/tb/res_dc.sch) holds the ends of each string at
+1.35 V and 0.45 V from ideal sources and leaves every tap open. It reads the
+total resistance from the current of the upper source, and for res_pair the
+mean of the two strings. The hand value of one segment is taken from the
+kit's res_high_po model, 345.83 h / (weff + 0.1558) for the heads plus
+rs (L + 0.247) / weff for the body, whose temperature coefficients are
+0.514e-3 and 1.22e-6 from 30 C. The corner values are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rs (ohm/sq)
+     - h
+     - weff (um)
+     - Temperature (C)
+   * - tt
+     - 325
+     - 1
+     - W - 0.001
+     - 27
+   * - ss_hot
+     - 370
+     - 1.125
+     - W + 0.010
+     - 125
+   * - ff_cold
+     - 277
+     - 0.875
+     - W - 0.012
+     - -40
+
+The extracted bodies keep the W and L of the schematic, so each total must
+land on its hand value, and each row holds it within 0.2 %. One segment of
+res_ref drawn 1 um short moves the total by 0.26 %, and a segment more or
+less moves any of the strings by 5 % or more. The figures below were measured
+by ``signoff run signoff/primitives.toml`` (signoff 1.6c) on 2026-12-20, on
+the extracted netlists. That run ended with SIGNOFF PASS, with DRC, LVS and
+extraction clean on all 22 cells. The totals are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt hand (kOhm)
+     - tt (kOhm)
+     - ss_hot hand (kOhm)
+     - ss_hot (kOhm)
+     - ff_cold hand (kOhm)
+     - ff_cold (kOhm)
+   * - res_ref
+     - 180.065
+     - 180.065
+     - 213.532
+     - 213.532
+     - 151.883
+     - 151.883
+   * - res_pair
+     - 36.013
+     - 36.013
+     - 42.706
+     - 42.706
+     - 30.377
+     - 30.377
+   * - res_wide
+     - 39.072
+     - 39.072
+     - 46.706
+     - 46.706
+     - 32.689
+     - 32.689
+
+The measured totals agree with the hand values to all six digits, because the
+extraction adds only capacitance, which does not act at DC.
+
+The tap ratio error of res_ref is (V(VCMO) - VREFN)/(VREFP - VREFN) - 0.5, and
+that of res_wide is taken at T4 in the same way. The ratio error of res_pair
+is R(A)/R(B) - 1. Each row takes 30 mismatch samples at tt and holds the mean
+plus and minus 3 sigma. VCMO sets the output common mode, which may be off by
+50 mV in all. The string takes a tenth of it, 5 mV of the 0.9 V between the
+references or 0.56 %, so its tap is held within 0.5 %, and res_wide, a divider
+of the same kind, takes the same limit. The OTA's replica strings drop about
+0.23 V, and its least drain-source headroom is 78 mV (ff_cold), so the two
+strings of a pair are held within 3 %, where their mismatch moves a drop by a
+tenth of that headroom. The expected sigma comes from the model's mismatch
+terms, 2.06 % / sqrt(W L) on the sheet resistance of the body and
+6.3 % / sqrt(W) on the heads of each segment. The results are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Expected sigma (%)
+     - Measured sigma (%)
+     - Mean - 3 sigma (%)
+     - Mean + 3 sigma (%)
+     - Limit (%)
+   * - res_ref
+     - 0.073
+     - 0.084
+     - -0.265
+     - 0.236
+     - 0.5
+   * - res_pair
+     - 0.464
+     - 0.464
+     - -1.337
+     - 1.444
+     - 3
+   * - res_wide
+     - 0.078
+     - 0.092
+     - -0.271
+     - 0.282
+     - 0.5
+
+res_ref keeps VCMO within 2.4 mV (3 sigma) of 0.9 V. res_ref and res_wide
+come out 14 % and 18 % above the expected sigma, which 30 samples can show.

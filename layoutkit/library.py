@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from layoutkit.primitives import mim_array, mirror, pair, rings
+from layoutkit.primitives import mim_array, mirror, pair, resistor, rings
 from layoutkit.tech import LayoutError
 
 # Each cell's sizes come from build/netlist/CELL.spice; this table holds only
@@ -35,6 +35,16 @@ CELLS = {
                                   "pattern": ["BBB", "BAB", "BBB"]}),
     "mim_pair4":      ("mim",    {"groups": {"A": ["CAP", "CAN"], "B": ["CBP", "CBN"]},
                                   "pattern": ["AbAb", "BaBa"]}),
+    "res_ref":        ("resistor", {"groups": {"A": [f"RA{i}" for i in range(10)],
+                                               "B": [f"RB{i}" for i in range(10)],
+                                               "I": ["RI"]},
+                                    "pattern": "DABBAABBAABIBAABBAABBAD"}),
+    "res_pair":       ("resistor", {"groups": {"A": [f"RA{i}" for i in range(4)],
+                                               "B": [f"RB{i}" for i in range(4)]},
+                                    "pattern": "DABBAABBAD"}),
+    "res_wide":       ("resistor", {"groups": {"A": [f"RA{i}" for i in range(4)],
+                                               "B": [f"RB{i}" for i in range(4)]},
+                                    "pattern": "DABBAABBAD"}),
 }
 
 
@@ -50,6 +60,8 @@ def draw(name, netlists, cells=None):
         return module.draw(path, name, options["pattern"])
     if family == "mim":
         return mim_array.draw(path, name, options["groups"], options["pattern"])
+    if family == "resistor":
+        return resistor.draw(path, name, options["pattern"], options["groups"], ["RD0", "RD1"])
 
     inner_name = options["inner"]
     inner_family, inner_options = cells[inner_name]

@@ -211,7 +211,7 @@ C {sky130_fd_pr/res_high_po.sym} 2220 -60 0 0 {name=RD0 W=0.69 L=18 model=res_hi
 C {lab_pin.sym} 2200 -60 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 -90 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 -30 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2220 40 0 0 {name=RD1 W=0.69 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2220 40 0 0 {name=RD1 W=0.69 L=18 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 2200 40 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 10 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 70 0 1 {name=l101 sig_type=std_logic lab=VSS}

@@ -46,8 +46,10 @@ BIAS_NMOS = dict(
 # replica of the NMOS cascode and the start-up devices
 BIAS_START = dict(pattern="DABCEECBAD", groups={"A": "MRN", "B": "MS1", "C": "MS2", "E": "MS4"},
                   dummy="MSD", matched=False)
+# RD1 gives two dummies, one between the halves of RS, which leaves the
+# strings of five on the same centre as RS
 BIAS_RESISTORS = dict(
-    pattern="DPPNNSSNNNPPPD",
+    pattern="DNPPNNSDSPPPNND",
     groups={"S": ["RS0", "RS1"], "N": ["RBN0", "RBN1", "RBN2", "RBN3", "RBN4"],
             "P": ["RBP0", "RBP1", "RBP2", "RBP3", "RBP4"]},
     dummy=["RD0", "RD1"],

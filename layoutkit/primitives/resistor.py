@@ -71,6 +71,16 @@ def _check_pattern(pattern, counts):
             raise LayoutError(f"pattern {pattern!r} has {pattern.count(label)} segments "
                               f"{label}, the netlist gives {count}")
 
+    # every segment stands at one pitch, so places are indices
+    places = {}
+    for index, label in enumerate(pattern):
+        if label != DUMMY:
+            places.setdefault(label, []).append(index)
+    centres = {label: sum(found) / len(found) for label, found in places.items()}
+    if max(centres.values()) - min(centres.values()) > 1e-9:
+        listed = ", ".join(f"{label} at {centre:g}" for label, centre in centres.items())
+        raise LayoutError(f"pattern {pattern!r} is not common-centroid: {listed}")
+
 
 def series_order(letter, devices):
     """Segments of one resistor from one end of the string to the other."""
@@ -147,10 +157,12 @@ def plan(netlist_path, cell, pattern, groups, dummy, kit=tech.KIT):
             if (device.w, device.l) != (group[0].w, group[0].l):
                 raise LayoutError(f"segments {group[0].name} and {device.name} of resistor "
                                   f"{letter} differ in W or L")
-    width = everything[0].w
-    if any(d.w != width for d in everything):
-        raise LayoutError("every segment of the row must have one width, so that they "
-                          "stand at one pitch")
+    first = everything[0]
+    for device in everything:
+        if (device.w, device.l) != (first.w, first.l):
+            raise LayoutError(f"segments {first.name} and {device.name} differ in W or L, and "
+                              "every segment of a row, dummies too, must be equal so that the "
+                              "strings match segment for segment")
     body = members[0].nets["S"]
     for device in found_dummies:
         if set(device.nets.values()) != {body}:
@@ -190,10 +202,20 @@ def plan(netlist_path, cell, pattern, groups, dummy, kit=tech.KIT):
     return ports, body, segments
 
 
+def taps(segments):
+    """Joints inside each string, in row order: nets met by two ends of one letter."""
+    found = []
+    for label in dict.fromkeys(s.label for s in segments if s.label != DUMMY):
+        ends = [net for s in segments if s.label == label for net in (s.bottom, s.top)]
+        found += [net for net in dict.fromkeys(ends) if ends.count(net) > 1 and net not in found]
+    return found
+
+
 # ---- Segment geometry -------------------------------------------------------
 
 def segment_cell(cell, segment):
-    """The generator's segment without a guard ring: poly, end pads and implant."""
+    """The generator's segment without a guard ring: poly, end pads, implant and
+    resistor marker."""
     gds = magic.resistor(MODEL, segment.w, l=segment.l, m=1, nx=1, guard=0)
     child = cell.read_cell(gds)
     poly = kdb.Region(child.begin_shapes_rec(cell.layer("poly"))).bbox().to_dtype(tech.DBU)
@@ -203,7 +225,10 @@ def segment_cell(cell, segment):
     pads.sort(key=lambda box: box.center().y)
     if len(pads) != 2 or pads[0].top >= pads[1].bottom:
         raise LayoutError(f"generated {MODEL} has {len(pads)} end pads, not two")
-    return child, poly, pads[0], pads[1], implant
+    marker = kdb.Region(child.begin_shapes_rec(cell.layer("rpm"))).bbox().to_dtype(tech.DBU)
+    if marker.empty():
+        raise LayoutError(f"generated {MODEL} has no rpm marker")
+    return child, poly, pads[0], pads[1], implant, marker
 
 
 # ---- Rows -------------------------------------------------------------------
@@ -212,7 +237,7 @@ def draw_row(cell, segments, body, x=0.0, y=0.0):
     """Segments left to right, centred on y, between p-tap columns from x on."""
     row = rows.Row(units=segments, bulk=body, model=MODEL)
     placed = row.placed
-    implants = []
+    implants, markers = [], []
 
     # segments at one pitch between the tap columns
     drawn = {}
@@ -221,12 +246,13 @@ def draw_row(cell, segments, body, x=0.0, y=0.0):
         key = (segment.w, segment.l)
         if key not in drawn:
             drawn[key] = segment_cell(cell, segment)
-        child, poly, low, high, implant = drawn[key]
+        child, poly, low, high, implant, marker = drawn[key]
         dx = tech.snap(x1 - poly.left)
         dy = tech.snap(y - poly.center().y)
         cell.place(child, dx, dy)
         placed.append((segment, poly.moved(dx, dy), low.moved(dx, dy), high.moved(dx, dy)))
         implants.append(implant.moved(dx, dy))
+        markers.append(marker.moved(dx, dy))
         x1 = tech.snap(x1 + poly.width() + SEGMENT_GAP)
     polys = [item[1] for item in placed]
     bottom = min(p.bottom for p in polys)
@@ -242,6 +268,13 @@ def draw_row(cell, segments, body, x=0.0, y=0.0):
              tech.snap(min([i.bottom for i in implants] + [bottom - enclosure])),
              tech.snap(taps[1][1] + enclosure),
              tech.snap(max([i.top for i in implants] + [top + enclosure])))
+
+    # The generator's rpm marker reaches only 0.2 um past a wide segment, which
+    # leaves gaps under the marker's 0.84 um spacing, so one box covers the row.
+    cover = kdb.DBox()
+    for shape in markers:
+        cover += shape
+    cell.box("rpm", cover.left, cover.bottom, cover.right, cover.top)
 
     # bottom ends on tracks below, top ends on tracks above
     low_nets, high_nets = [], []
@@ -285,8 +318,14 @@ def place(layout, netlist_path, cell, pattern, groups, dummy, x=0.0, y=0.0, kit=
 
 
 def draw(netlist_path, cell, pattern, groups, dummy, kit=tech.KIT, name=None):
-    """The resistors' row with its ports pinned, in a p-tap ring on the body net."""
+    """A string cell: the resistors' row with a pin on every end and tap, in a
+    p-tap ring on the body net."""
     ports, body, segments = plan(netlist_path, cell, pattern, groups, dummy, kit)
+    _, pins, _ = netlist.read(netlist_path, cell)
+    closed = [net for net in taps(segments) if net.upper() not in {p.upper() for p in pins}]
+    if closed:
+        raise LayoutError(f"taps {', '.join(closed)} are no ports of {cell}, and a string "
+                          "cell gives every tap its pin")
     name = name or cell
     inner = Cell(name + "_row")
     row = draw_row(inner, segments, body)
