@@ -28,7 +28,7 @@ BLOCKS   := $(shell $(PYTHON) -c 'from layoutkit.blocks import BLOCKS; print(*BL
 ifeq ($(strip $(BLOCKS)),)
 $(error no block list: layoutkit.blocks cannot be imported with $(PYTHON))
 endif
-BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac
+BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac tg_ron
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice)
 BENCH_FILES   := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
@@ -75,7 +75,7 @@ centroids: layouts
 	$(PYTHON) -m layoutkit.checks.centroid $(GATED:%=$(LAYOUTS)/%.gds)
 
 # datasheet pictures, committed with this rule as their generator
-PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 ota dac_array
+PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 tg_ref ota dac_array
 SCHEMATICS := ota_core ota_bias
 pictures: layouts
 	$(PYTHON) -m layoutkit.render doc/figures $(PICTURES:%=$(LAYOUTS)/%.gds)

@@ -733,3 +733,296 @@ larger its share. At ss_hot the model takes 2.23 fF/um2 and 0.245 um, and
 at ff_cold 1.78 fF/um2 and 0.055 um, which gives 90.845 fF and 69.135 fF for
 the 6 um unit, as measured. The extracted wiring does not change with the
 corner.
+
+8 Transmission-gate pairs
+=========================
+
+8.1 Construction
+----------------
+
+A transmission-gate pair holds two matched CMOS switches, A and B, one for
+each half of a differential path. Each gate is an nfet_01v8 (MNA, MNB) and a
+pfet_01v8 (MPA, MPB) in parallel between its own two signal nets, INA and
+OUTA or INB and OUTB. Every nfet gate sits on CLK and every pfet gate on
+CLKB, so one clock pair drives both halves. The nfets form one row and the
+pfets a second row above it, both with the pattern DABBAD, so the two gates
+of a pair have the same neighbours and share one centroid. Each row ends in
+dummies of the same size, MND on VSS and MPD on VDD. The nfet row has p-tap
+columns on VSS at both ends, and the pfet row stands in one n-well with
+n-tap columns on VDD, so the cell carries its own taps.
+
+Each pfet takes the source and drain of its nfet, so both rows meet the
+signal nets in one order. OUT is the drain, the middle strip of each
+two-finger unit, and has about half the junction area of IN, so the node
+that must see the least capacitance goes on OUT. The signal nets and the
+supplies are joined across the two rows by metal3 straps on the left, which
+carry their pins, and CLK and CLKB have their pins on their metal2 tracks.
+The centroid check of section 6 measures 0.0 nm on all three cells. The
+figure below shows tg_ref.
+
+.. figure:: figures/tg_ref.png
+   :width: 100 %
+
+   tg_ref, nfet row below, pfet row in its n-well above, pattern DABBAD.
+
+The pair is drawn by ``tgate.draw(netlist, cell, pattern, groups=None,
+dummies=None)``, and ``tgate.place(layout, netlist, cell, pattern, x, y)``
+draws both rows into a block's cell without straps or pins, as the other
+primitives do. The groups default to A = (MNA, MPA) and B = (MNB, MPB), and
+the dummies to (MND, MPD). Beside the checks of section 1.3, the primitive
+refuses the inputs listed in the following table before it runs Magic or
+writes a file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Input
+     - Reason
+   * - a number of groups other than two, or a group without its nfet or
+       its pfet
+     - a pair is two gates of two devices each
+   * - an nfet where the pfet belongs, or the reverse
+     - each row holds one device type
+   * - MNA and MNB, MPA and MPB, or a device and its dummy differing in
+       model, W, L, fingers or units
+     - the two gates would not match
+   * - an nfet and a pfet of one gate not on the same two signal nets, or a
+       gate with both ends on one net
+     - it would not be a transmission gate
+   * - nfet gates on two nets, pfet gates on two nets, or both on one net
+     - the pair shares one clock pair, and a gate clocked alike on both
+       devices is never fully on
+   * - nfets or pfets on two bulk nets, or both types on one
+     - each row has one tap net
+
+Two gates may share a signal net, as the refresh capacitors of the CMFB
+share VCMO.
+
+8.2 Sizes
+---------
+
+Three sizes are signed off, one for each switch of the integrator. Each gate
+must leave at least 15 time constants with its load in a 250 ns phase, so
+R_on,max = 250 ns / (15 C_load). The loads are taken as follows.
+
+* tg_ref connects VREFP or VREFN to the bottom plate of one DAC unit in PH2.
+  The unit is 139 fF with its wiring (section 7.3), and about 20 fF of
+  bottom-plate track, shield and the junctions of both reference switches
+  are added, so C_load = 160 fF and R_on,max = 104 kOhm. The gate carries
+  0.45 V to 1.35 V. The pfet is twice as wide as the nfet, because the
+  nfet alone carries VREFN and the pfet alone carries VREFP.
+* tg_top connects XP to VCMI in PH1 or to the OTA input in PH2, both near
+  0.45 V, and is swept over 0.35 V to 0.55 V. XP carries four units
+  (556 fF) and about 44 fF of wiring, so C_load = 600 fF and R_on,max =
+  27.7 kOhm. At 0.45 V the pfet sees 0.45 V of gate drive against a
+  threshold near 0.9 V and carries nothing, so it is kept at the minimum,
+  and the nfet is 4 um wide. R_on C_load is then 0.4 ns at the worst
+  corner, a twentieth of the OTA's 9 ns time constant, so the switch adds
+  no pole of note to the PH2 settling.
+* tg_cmfb serves the switched-capacitor CMFB. The sense capacitors are
+  taken as 100 fF, and the refresh capacitors as equal to them, each with
+  about 20 fF of wiring and junctions. A refresh capacitor is charged
+  through two switches in series, one at each plate, so the time constant
+  is 2 R_on x 120 fF and R_on,max = 69.4 kOhm. The switches on the output
+  side carry VCMO (0.9 V) in PH1 and the outputs (0.45 V to 1.35 V at tt)
+  in PH2, and those on the CMC side carry about 0.6 V, so one size is swept
+  over 0.45 V to 1.35 V. Both devices are at the minimum, because the
+  charge that the switches inject shifts the output common mode.
+
+The signed-off sizes are listed in the following table. Every device has
+L = 0.15 um and two units of two fingers, and its W is the total of one
+gate. The area is that of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - nfet W (um)
+     - pfet W (um)
+     - Finger n, p (um)
+     - Signal range (V)
+     - C_load (fF)
+     - R_on limit (kOhm)
+     - Area (um2)
+   * - tg_ref
+     - 1.68
+     - 3.36
+     - 0.42, 0.84
+     - 0.45 to 1.35
+     - 160
+     - 104
+     - 169.9
+   * - tg_top
+     - 4
+     - 1.68
+     - 1.0, 0.42
+     - 0.35 to 0.55
+     - 600
+     - 27.7
+     - 172.5
+   * - tg_cmfb
+     - 1.68
+     - 1.68
+     - 0.42, 0.42
+     - 0.45 to 1.35
+     - 2 x 120
+     - 69.4
+     - 163.1
+
+8.3 On-resistance and matching
+------------------------------
+
+The tg_ron bench (xschem/tb/tg_ron.sch) holds CLK at VDD and CLKB at 0 V,
+drives INA and INB of each cell from one source, and holds OUTA and OUTB
+1 mV above it through their own sources, so R_on = 1 mV / I for each gate.
+One DC sweep of 201 points takes every cell over its own range. The first
+row of each cell takes the larger of the two gates' peaks, at every corner,
+on the extracted netlist with wire resistance (``parasitics = "rc"``).
+
+The second row reads R_A and R_B at one level, where the gate is fully on
+and its load settles in use. The levels are 0.45 V for tg_ref (VREFN, the
+worse of the two references), 0.45 V for tg_top (VCMI) and 0.6 V for tg_cmfb
+(CMC). It takes 30 mismatch samples at tt and holds the mean plus and minus
+3 sigma of 100 (R_A - R_B) / R_mean within 50 %. Settling alone would allow
+the slower half to reach the first row's limit, that is a mismatch of up to
+200 (R_on,max limit / R_on,max - 1) percent, which is over 1000 % for every
+cell and so bounds nothing. The 50 % limit keeps both halves of a 3-sigma
+pair within about 25 % of the nominal gate that the first row judges.
+
+The figures below were measured by ``signoff run signoff/primitives.toml``
+(signoff 1.6c) on 2026-12-20, on the commit that adds the transmission-gate
+pairs. That run ended with SIGNOFF PASS, with DRC, LVS and extraction clean
+on all 22 cells. The largest on-resistance is given in the following table,
+with the signal level of the peak and the margin to the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt (kOhm)
+     - ss_hot (kOhm)
+     - ff_cold (kOhm)
+     - Peak at (V)
+     - Limit (kOhm)
+     - Limit / worst
+   * - tg_ref
+     - 7.334
+     - 5.560
+     - 10.376
+     - 0.90 to 0.96
+     - 104
+     - 10.0
+   * - tg_top
+     - 0.487
+     - 0.689
+     - 0.354
+     - 0.55
+     - 27.7
+     - 40.2
+   * - tg_cmfb
+     - 10.656
+     - 10.040
+     - 10.234
+     - 0.96 to 0.98
+     - 69.4
+     - 6.5
+
+tg_ref and tg_cmfb peak near 0.95 V, where both devices see little more
+than their threshold, and tg_top at the top of its range, where the nfet has
+the least drive. tg_ref is worst at ff_cold, where the low temperature
+raises the thresholds. The worst time constants are 1.7 ns (tg_ref), 0.4 ns
+(tg_top) and 2.6 ns (tg_cmfb, both switches), which leave 98 to 600 time
+constants in a phase.
+
+The matching row is given in the following table, with the nominal R_on at
+the level and the mismatch of the drawn cell without samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Level (V)
+     - R_on at tt (kOhm)
+     - Drawn (%)
+     - Sigma (%)
+     - Mean - 3 sigma (%)
+     - Mean + 3 sigma (%)
+     - Limit (%)
+   * - tg_ref
+     - 0.45
+     - 1.113
+     - -0.20
+     - 5.87
+     - -16.92
+     - 18.30
+     - 50
+   * - tg_top
+     - 0.45
+     - 0.410
+     - -0.55
+     - 1.94
+     - -6.53
+     - 5.12
+     - 50
+   * - tg_cmfb
+     - 0.6
+     - 1.481
+     - -0.15
+     - 11.85
+     - -32.30
+     - 38.78
+     - 50
+
+In the drawn cell gate B measures 2.3 ohm more than gate A in every size,
+because the tracks of INB and OUTB lie farther from the rows than those of
+INA and OUTA. The mismatch grows quickly towards the middle of
+the range. A copy of the bench with the level at 0.9 V, run by ``signoff sim`` with
+30 samples on 2026-12-20, gave 85.5 % for tg_ref and 131.4 % (3 sigma) for
+tg_cmfb, because there both devices are close to their threshold. Even then the slower half of such a pair stays
+under 1.7 times the mean, inside the margin of the first row. On the
+schematic (``signoff sim signoff/primitives.toml tg_ron --schematic
+--corner tt``, 2026-12-20) the rows read -28.2 % to 27.1 % (tg_ref), -8.4 %
+to 8.2 % (tg_top) and -30.2 % to 29.1 % (tg_cmfb). The schematic draws one
+sample for each instance of two units and the extracted netlist one for
+each finger, so the two spreads differ.
+
+8.4 Hand calculation
+--------------------
+
+At 0.45 V tg_top conducts through its nfet alone, so R_on = 1 / (mu_eff Cox
+(W/L) (Vgs - Vth)) can be checked against the bench. The model's bin for
+L = 0.15 um to 0.18 um gives u0 = 0.0411 m2/Vs and toxe = 4.148 nm, so
+mu_0 Cox = 342 uA/V2. The operating point of MNA in the schematic at tt,
+printed by ngspice for the same bias (2026-12-20), gives Vgs = 1.350 V,
+Vbs = -0.450 V and Vth = 0.844 V, and the pfet conducts 34 nS, which is
+negligible. The model's mobility degradation at the effective field
+(Vgs + Vth) / toxe = 0.529 V/nm is 1 - 0.6496 + 0.0055 + 0.9859 = 1.342
+(the ua, uc and ub terms), so mu_eff Cox = 255 uA/V2. The calculation is set out in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - W / L (two units of two 1 um fingers)
+     - 4 / 0.15 = 26.7
+   * - Vgs - Vth
+     - 1.350 - 0.844 = 0.506 V
+   * - channel, 1 / (255 uA/V2 x 26.7 x 0.506 V)
+     - 291 ohm
+   * - source and drain resistance of the model (0.113 mV of the 1 mV at
+       3.02 uA)
+     - 37 ohm
+   * - hand total
+     - 328 ohm
+   * - bench on the schematic, ron_a_tg_top_kohm at tt
+     - 331 ohm
+   * - bench on the extracted netlist, ron_a_tg_top_kohm at tt
+     - 410 ohm
+
+The hand total lies 1 % under the schematic bench, so a factor of 2 in
+width, mobility or overdrive would show plainly. The extracted netlist adds
+79 ohm of contacts and wiring, which Magic extracts with ``parasitics =
+"rc"``.

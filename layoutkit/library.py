@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from layoutkit.primitives import mim_array, mirror, pair, rings
+from layoutkit.primitives import mim_array, mirror, pair, rings, tgate
 from layoutkit.tech import LayoutError
 
 # Each cell's sizes come from build/netlist/CELL.spice; this table holds only
@@ -35,6 +35,9 @@ CELLS = {
                                   "pattern": ["BBB", "BAB", "BBB"]}),
     "mim_pair4":      ("mim",    {"groups": {"A": ["CAP", "CAN"], "B": ["CBP", "CBN"]},
                                   "pattern": ["AbAb", "BaBa"]}),
+    "tg_ref":         ("tgate",  {"pattern": "DABBAD"}),
+    "tg_top":         ("tgate",  {"pattern": "DABBAD"}),
+    "tg_cmfb":        ("tgate",  {"pattern": "DABBAD"}),
 }
 
 
@@ -50,6 +53,8 @@ def draw(name, netlists, cells=None):
         return module.draw(path, name, options["pattern"])
     if family == "mim":
         return mim_array.draw(path, name, options["groups"], options["pattern"])
+    if family == "tgate":
+        return tgate.draw(path, name, options["pattern"])
 
     inner_name = options["inner"]
     inner_family, inner_options = cells[inner_name]
