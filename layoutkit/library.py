@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from layoutkit.primitives import mim_array, mirror, pair, resistor, rings
+from layoutkit.primitives import mim_array, mirror, pair, resistor, rings, tgate
 from layoutkit.tech import LayoutError
 
 # Each cell's sizes come from build/netlist/CELL.spice; this table holds only
@@ -45,6 +45,9 @@ CELLS = {
     "res_wide":       ("resistor", {"groups": {"A": [f"RA{i}" for i in range(4)],
                                                "B": [f"RB{i}" for i in range(4)]},
                                     "pattern": "DABBAABBAD"}),
+    "tg_ref":         ("tgate",  {"pattern": "DABBAD"}),
+    "tg_top":         ("tgate",  {"pattern": "DABBAD"}),
+    "tg_cmfb":        ("tgate",  {"pattern": "DABBAD"}),
 }
 
 
@@ -62,6 +65,8 @@ def draw(name, netlists, cells=None):
         return mim_array.draw(path, name, options["groups"], options["pattern"])
     if family == "resistor":
         return resistor.draw(path, name, options["pattern"], options["groups"], ["RD0", "RD1"])
+    if family == "tgate":
+        return tgate.draw(path, name, options["pattern"])
 
     inner_name = options["inner"]
     inner_family, inner_options = cells[inner_name]
