@@ -274,9 +274,9 @@ inputs held at VCMI by a level-shifted feedback path that opens above 1 Hz.
      - ff_cold
    * - Phase margin (``ota_phase_margin``)
      - at least 65 deg
-     - 68.43 deg
-     - 3.43 deg
-     - ff_cold
+     - 68.70 deg
+     - 3.70 deg
+     - ss_hot
    * - Input common mode less VCMI
      - within 20 mV
      - 0.0 mV
@@ -334,8 +334,8 @@ output common mode, printed by the operating-point bench on the schematic
    * - ff_cold
      - 74.16
      - 73.77
-     - 68.43
-     - 24.3
+     - 68.73
+     - 24.0
      - 86.7
      - 0.28
      - 78
@@ -405,7 +405,8 @@ the schematic and on the extracted netlist, 0.2 dB below the estimate.
 The crossings of the operating range were run once outside CI by ``make
 crossings``, which runs ``ota_ac`` and ``ota_startup`` on the extracted
 netlist and the operating-point bench on the schematic with ``signoff sim
-signoff/crossings.toml``, on 2026-12-20. The figures are listed in the
+signoff/crossings.toml``, on 2026-12-20, after the bias resistor row gained
+its second end dummy. The figures are listed in the
 following table, with the columns of section 1.4.
 
 .. list-table::
@@ -422,7 +423,7 @@ following table, with the columns of section 1.4.
    * - ss, -40 C, 1.62 V
      - 75.22
      - 74.32
-     - 68.27
+     - 68.32
      - 74.5
      - 0.77
      - 77
@@ -443,7 +444,7 @@ following table, with the columns of section 1.4.
    * - ff, -40 C, high R and C
      - 73.27
      - 72.98
-     - 68.88
+     - 68.32
      - 56.3
      - 0.31
      - 72

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. primitives.rst  Datasheet of the transistor, ring and MIM primitives
+.. primitives.rst  Datasheet of the layoutkit primitive library
 .. ----------------------------------------------------------------------------
 
 ===========================
@@ -7,17 +7,19 @@ layoutkit primitive library
 ===========================
 
 layoutkit draws SKY130 analog primitives from their xschem schematics. Each
-transistor and MIM capacitor is drawn by Magic's sky130 device generator, one
-unit at a time, and the units are placed, routed and tapped with klayout.db. The layout code
-knows only the pattern of units and the instance names of the schematic. Every
-width, length, finger count and multiplier is read from the cell's netlist, so
-a size changed in the schematic changes the layout with it.
+transistor, MIM capacitor and res_high_po segment is drawn by Magic's sky130
+device generator, one unit at a time, and the units are placed, routed and
+tapped with klayout.db. The layout code knows only the pattern of units and
+the instance names of the schematic. Every width, length, finger count and
+multiplier is read from the cell's netlist, so a size changed in the
+schematic changes the layout with it.
 
 Every figure in this datasheet was measured by ``signoff run
-signoff/primitives.toml`` (signoff 1.6c) on 2026-12-20, on the commit that
-added the MIM arrays of section 7. That run ended with SIGNOFF PASS, with DRC
-(KLayout deck and Magic's full rules), LVS and extraction clean on all 19
-cells.
+signoff/primitives.toml`` (signoff 1.6c) on 2026-12-20, unless its section
+names a narrower run. The full run on the commit that joins the ring check,
+the res_high_po strings and the transmission-gate pairs ended with SIGNOFF
+PASS, with DRC (KLayout deck and Magic's full rules), LVS and extraction
+clean on all 25 cells, all 51 rows met and both planted faults caught.
 
 1 Construction
 ==============
@@ -502,8 +504,9 @@ its gate net and the nets of the diffusion on both sides. Gates with the same
 three nets form a group, dummies are left out, and every row must hold at
 least two groups whose area-weighted centres lie within 2.5 nm of each other. ``make``
 runs it on every transistor cell before sign-off, and it measured 0.0 nm on
-all 16. The MIM arrays hold no gate, so they are left out, and their primitive
-checks the centroid of every group on the pattern instead.
+all 19 and on the OTA. The MIM arrays and the res_high_po strings hold no
+gate, so they are left out, and their primitives check the centroid of every
+group on the pattern instead.
 
 The check was compared with a hand calculation on pair_n1. Its units are
 1.87 um wide on a 2.21 um pitch after a 0.75 um tap column, so the A units at
