@@ -405,9 +405,9 @@ the schematic and on the extracted netlist, 0.2 dB below the estimate.
 The crossings of the operating range were run once outside CI by ``make
 crossings``, which runs ``ota_ac`` and ``ota_startup`` on the extracted
 netlist and the operating-point bench on the schematic with ``signoff sim
-signoff/crossings.toml``, on 2026-12-20, after the bias resistor row gained
-its second end dummy. The figures are listed in the
-following table, with the columns of section 1.4.
+signoff/crossings.toml``, on 2026-12-20, after a dummy segment was added
+between the two RS segments of the bias resistor row. The figures are listed
+in the following table, with the columns of section 1.4.
 
 .. list-table::
    :header-rows: 1
