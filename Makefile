@@ -32,7 +32,7 @@ BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac pair_mc mirror_dc res_dc tg_
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice)
 BENCH_FILES   := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all netlists benches views layouts centroids pictures crossings signoff signoff-primitives signoff-integrator test unit clean
+.PHONY: all netlists benches views layouts centroids pictures crossings study signoff signoff-primitives signoff-integrator test unit clean
 
 all: signoff
 
@@ -113,6 +113,15 @@ crossings: benches layouts
 	done
 	grep -h '^ota_' $(BUILD)/crossings/*.txt
 	grep -h '_headroom_mv' $(BUILD)/crossings/ota_op_*.log
+
+# ---- Model study ------------------------------------------------------------
+
+# Run once outside CI, after a sign-off run has extracted the DAC array: the
+# loop, range and unit selection study of the datasheet, with 1000 Monte Carlo
+# draws for each scheme and sigma, and the plot of the error against the input.
+study:
+	test -s build/signoff/integrator/netlists/dac_array.spice || $(MAKE) signoff-integrator
+	$(PYTHON) -m model.study --jobs 6
 
 # ---- Tests ------------------------------------------------------------------
 

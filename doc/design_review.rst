@@ -89,8 +89,8 @@ The eleven findings of the design review are listed in the following table.
        charge on the extracted array, and the row ``dac_weight_check``
        holds the two within 1 % (0 % measured). With the grounded lines the
        extraction finds no capacitance between a bottom plate and the other
-       half's top plate, and the spread is below 4e-8. The spread row waits
-       for the model study's choice of scheme (pending).
+       half's top plate, and the spread is below 4e-8. The row
+       ``dac_weight_spread`` holds it to the room of the chosen scheme.
    * - DR-06
      - Fixed unit order tolerates only about 3e-6 of weight spread
      - With the best loop found (0.94 of the bound with an ideal DAC), one
@@ -99,9 +99,12 @@ The eleven findings of the design review are listed in the following table.
      - medium
      - The model study states each scheme's room, compares it with the
        extracted spread and chooses the scheme with margin.
-     - The extracted spread (below 4e-8) is printed by ``dac_weights`` and
-       compared with both rooms in the datasheet. The model study's table
-       and the spread row are not built yet (model).
+     - The model study (``make study``) runs every scheme with 1000 draws
+       at the measured sigma and at 3e-3 and chooses decimator-weighted
+       selection, which holds every draw (worst 0.377 at 3e-3) and one
+       capacitor 13.4 % off. Fixed order breaks the bound twice at 0.05 %.
+       The row ``dac_weight_spread`` holds the extracted spread (below 4e-8)
+       to 6.7 % of a pair weight.
    * - DR-07
      - Resized-unit fault is invisible under a self-correcting DAC scheme
      - Choosing on Monte Carlo merit picks calibration, which measures a
@@ -110,7 +113,10 @@ The eleven findings of the design review are listed in the following table.
      - high
      - Calibration stays a study, and the resize is sized by hand to break
        the bound by at least 2 times under the chosen scheme.
-     - Not built yet. The resized-unit fault with its hand calculation (model).
+     - Calibration stays a study and is not chosen. The model study finds
+       that unit 0 or 3 drawn 40 % larger breaks the bound twice under the
+       chosen scheme. The fault on the extracted array is not built yet
+       (pending).
    * - DR-08
      - Layout check accepts an outer ring for a deleted inner one
      - The OTA, CMFB and bias share one deep n-well whose ring encloses all
@@ -119,8 +125,12 @@ The eleven findings of the design review are listed in the following table.
      - medium
      - Each ring of a fixed list must be closed, on its net, and enclose its
        own block and no other, with its inner edge within a set distance.
-     - Not built yet. Check cases that delete each item in turn, including
-       an inner ring inside an intact outer one (integrator layout check).
+     - The ring check (``layoutkit/checks/rings.py``) matches each ring of
+       a fixed list to exactly one block and holds every ring cell of the
+       library to 0 missing. ``tests/test_ring_check.py`` deletes each side
+       in turn and an inner ring inside an intact outer one, and the fault
+       ``ring_side_deleted`` is caught. The integrator's own list and its
+       cases are not built yet (pending).
    * - DR-09
      - ss, low-resistor, 125 C crossing nearly doubles the bias current
      - The constant-gm cell gives 1.92 times nominal current, the stack
@@ -151,8 +161,11 @@ The eleven findings of the design review are listed in the following table.
        thesis's coefficients and 0.92 Vref with better ones.
      - medium
      - The bench uses the model's largest step times the first coefficient.
-     - Not built yet. A model test that fails when a step larger than the
-       bench's occurs, and the settling row (model and integrator).
+     - The model's largest step is 0.704 Vref at plus and minus 0.7 Vref
+       (0.706 on 200001 inputs), and ``tests/test_modulator.py`` fails the
+       model's ``--max-step`` check just past a given step. The settle bench
+       takes 0.72 Vref times k1. The settling row is not built yet
+       (integrator).
 
 2 Cases from a second review
 ============================
@@ -183,8 +196,9 @@ They are listed in the following table.
      - A binding project row holds the chosen scheme's worst ``error_ratio``
        over fixed-seed Monte Carlo draws of extracted weights plus the
        measured unit sigma to at most 1.0.
-     - Not built yet. The project row on ``error_ratio`` under Monte Carlo
-       weights (model study).
+     - The model study shows decimator-weighted selection at 0.377 on its
+       worst of 1000 draws at 3e-3. The project row on the integrator's
+       bench is not built yet (pending).
    * - SR-02
      - No row checks that the input is sampled
      - With a boosted gate that reaches only VDD = 1.8 V and INP at 1.26 V
@@ -253,7 +267,10 @@ listed in the following table.
      - The fault is sized by running the model on the faulted copy's
        extracted weights, fixed to the least sensitive unit, and the larger
        unit must still fit the array.
-     - Not built yet. The resized-unit fault (model study).
+     - The model study resizes each capacitor of each half in 56 steps and
+       finds the break for each unit, 35.4 % for units 1 and 2 and 40 % for
+       units 0 and 3. The fault on the extracted array is not built yet
+       (pending).
    * - DR-13
      - DAC bottom plates couple into the summing node
      - A DAC bottom plate beside a summing-node plate adds its coupling
@@ -268,7 +285,10 @@ listed in the following table.
        no summing-node line runs over a DAC unit. The row
        ``dac_sum_coupling`` holds the largest coupling to 5 aF (2.08 aF
        measured), and ``dac_coupling_check`` compares it with an AC run.
-       The model's code-difference term and RST are not built yet.
+       The model applies each unit's coupling as a code difference from the
+       previous conversion's last code. With the extracted coupling the
+       worst previous code gives 0.354 against 0.310 without it. RST through
+       the first PH1 is not built yet (pending).
    * - DR-14
      - Charge at the PH2 edge and from the boosted gate falls outside the
        weights
@@ -287,7 +307,9 @@ listed in the following table.
      - medium
      - The scheme is chosen on merit, with calibration modelled at the
        accuracy of its own noisy calibration conversions.
-     - Not built yet. The model study.
+     - The model study runs calibration with 64 noisy calibration
+       conversions for each pointer among the schemes, on the same draws.
+       It reaches 0.86 at both sigmas and is not chosen.
 
 4 Open entries
 ==============

@@ -648,7 +648,7 @@ on 2026-12-20.
    * - Spread, largest less smallest over the mean
      - 0
      -
-     - pending, see below
+     - at most 6.7 % (section 3.3)
    * - Largest bottom-plate to summing-node coupling
      - 2.08 aF
      - 2.08 aF
@@ -660,9 +660,9 @@ row and 6.450 fF for one in the upper row. Every pair holds one unit of each
 row, so the four weights are equal. The spread is below the resolution of
 the extracted values, 0.01 aF or 4e-8 of a weight. The rooms that the design
 review gives the DAC schemes are about 3e-6 for fixed order and 1e-4 for
-DWA (DR-06), so the layout's own spread fits both. It becomes a row when the
-model study chooses the scheme, and until then it stands in
-``signoff/pending``. The kit's mismatch, not the layout, sets the weights'
+DWA (DR-06), so the layout's own spread fits both. The model study chose
+decimator-weighted selection (section 3.2), whose room is 6.7 % of a pair
+weight, and the row ``dac_weight_spread`` holds the spread to it. The kit's mismatch, not the layout, sets the weights'
 spread on silicon (Section 2.5), and the model study judges it with the
 Monte Carlo row of SR-01.
 
@@ -730,3 +730,279 @@ with a factor of 5.4 to spare. The weight of a pair of units then varies by
 about 550 ppm / sqrt(2) = 390 ppm from chip to chip, far more than the
 layout's own spread, which is why the model study judges the unit selection
 scheme under Monte Carlo weights.
+
+3 Modulator model and study
+===========================
+
+The converter is the third-order CIFF incremental modulator of Design
+Techniques for Low Power ADCs, Section 4.1, with a 5-level quantizer and
+M = 100 cycles a conversion. Its model (``model/modulator.py``, with the unit
+selection logic in ``model/selection.py`` and the DAC weights in
+``model/dac.py``) converts every input of a grid at once and prints
+error_ratio, the worst DC conversion error over the bound 6 Vref/(M(M-1)(M-2)),
+judged on 20001 inputs over the range and on a second grid offset by half a
+step. The bound is 1/161700 of Vref, 5.57 uV at the differential Vref of
+0.9 V. The model also prints the input where the worst error occurs, the
+largest first-integrator input and output, the largest quantizer input, the
+largest state of the selection logic, and the SNDR of a sampled sine converted
+one sample at a time.
+
+The model takes the DAC weights of both halves. The input is sampled on the
+same units that form the DAC, so the input charge is the sum of all unit
+weights, and the DAC charge of a code is the sum of the selected units'
+weights less the rest. Each unit's bottom-plate to summing-node coupling adds
+its charge from one cycle to the next as a code difference, starting from the
+previous conversion's last code. The first integrator leaks through the OTA's
+finite gain (70 dB) with a feedback factor of 0.5.
+
+The readings that the references leave open are stated in the model's code.
+Every integrator delays by one cycle and the quantizer reads the input and
+the feed-forward sum in the same cycle, which is the timing under which the
+triple sum of Design Techniques for Low Power ADCs, Section 2.2, holds. The
+quantizer levels lie at multiples of 0.5 Vref, and the residue step reads the
+third integrator alone for one extra cycle with a gain of 1/1.2 and adds its
+level with the weight of the bound.
+
+The OTA's offset is outside the model. Without chopping, 1 mV of OTA offset
+adds about 1.1 mV of input offset, about 200 times the bound, so the offset
+over mismatch is reported beside the conversion error when the integrator is
+built, and chopping or a converter-level offset calibration removes it.
+
+3.1 Loop, range and decimator
+-----------------------------
+
+The figures of this section and the next were printed by ``make study``
+(``python3 -m model.study --jobs 6``) on 2026-12-20, which took 1526 s on six
+cores. The loop is the best one of the planning study, with the integrator
+gains k = (0.5, 1, 0.5) and the feed-forward gains f = (3, 1.5, 0.75). Its
+ideal figures with equal units are listed in the following table for both
+input ranges and both decimators, the last two rows with the OTA's 70 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 16 15 15
+
+   * - Decimator, OTA gain
+     - Range (Vref)
+     - error_ratio
+     - Largest u - d (Vref)
+     - First integrator (Vref)
+     - Quantizer input (Vref)
+   * - CoI alone, ideal
+     - 0.8
+     - 1.396
+     - 0.691
+     - 0.302
+     - 1.242
+   * - CoI alone, ideal
+     - 0.7
+     - 1.419
+     - 0.704
+     - 0.302
+     - 1.187
+   * - CoI and residue step, ideal
+     - 0.8
+     - 0.300
+     - 0.691
+     - 0.302
+     - 1.242
+   * - CoI and residue step, 70 dB
+     - 0.8
+     - 0.308
+     - 0.691
+     - 0.302
+     - 1.242
+   * - CoI and residue step, 70 dB
+     - 0.7
+     - 0.310
+     - 0.704
+     - 0.302
+     - 1.182
+
+These reproduce the planning study. The CoI decimator alone leaves 1.40 to
+1.42 times the bound, the residue step brings the ideal error to 0.300, and
+the OTA's finite gain adds 0.01. On a grid of 200001 inputs the quantizer
+input reaches 1.2506 Vref at plus and minus 0.8 Vref, past its overload point
+of 1.25, and 1.201 Vref at 0.7 Vref, so the range is plus and minus 0.7 Vref.
+The largest first-integrator input grows to 0.706 Vref on that grid, so the
+settle bench takes a step of 0.72 Vref times k1, and the model's ``--max-step``
+option, which a test holds, fails on any larger step (DR-11). The thesis's own
+coefficients, which the planning study put at 2.5 to 2.6, were not run.
+
+The decimator is the cascade of three integrators with the residue step.
+
+The first integrator's output is 0.302 Vref at most with k1 = 0.5, which is
+0.136 V on each output at a differential Vref of 0.9 V. With k1 = 0.8, the
+gain of four units over five integration units, it is 0.483 Vref or 0.217 V on
+each output, close to the 0.25 V at which the OTA's gain falls to 66.6 dB at
+ff, 125 C and 1.62 V (section 1.6). The first coefficient is therefore
+k1 = 0.5, eight integration units on each half with the products of the loop
+held, which leaves the same error_ratio. The DAC array still draws five
+integration units, and ``signoff/pending`` holds the change.
+
+The second-order loop, k = (0.5, 1) and f = (3, 1), was run against its own
+bound 2 Vref/(M(M-1)) as a study. It gives 0.458 at plus and minus 0.8 Vref
+and 0.483 at 0.7 Vref with CoI alone, and 0.302 and 0.303 with the residue
+step and 70 dB.
+
+3.2 Unit selection
+------------------
+
+Each selection scheme was run with 1000 fixed-seed draws of every capacitor
+of both halves, at the unit sigma measured by ``dac_mc`` (5.1e-4, section 2.5)
+and at the specification's limit of 3e-3, over plus and minus 0.7 Vref with
+the residue step and 70 dB. Calibration is the equation-solving calibration
+of Design Techniques for Low Power ADCs, Section 3.2, modelled with 64
+calibration conversions for each pointer and the sampled kT/C noise of
+180 uV rms differential in each. The results are listed in the following
+table, with the yield at an error_ratio of 1.0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Scheme
+     - Sigma
+     - Median
+     - p99
+     - Worst
+     - Yield
+     - Run (s)
+   * - Fixed order
+     - 5.1e-4
+     - 30.4
+     - 75.6
+     - 103.1
+     - 0 %
+     - 62
+   * - DWA
+     - 5.1e-4
+     - 0.765
+     - 1.692
+     - 2.143
+     - 75.7 %
+     - 95
+   * - Vector mismatch shaping, second order
+     - 5.1e-4
+     - 0.343
+     - 0.436
+     - 0.479
+     - 100 %
+     - 151
+   * - Decimator-weighted selection
+     - 5.1e-4
+     - 0.312
+     - 0.312
+     - 0.312
+     - 100 %
+     - 162
+   * - Calibration
+     - 5.1e-4
+     - 0.858
+     - 0.926
+     - 0.961
+     - 100 %
+     - 60
+   * - Fixed order
+     - 3e-3
+     - 178.4
+     - 444.3
+     - 606.8
+     - 0 %
+     - 55
+   * - DWA
+     - 3e-3
+     - 3.110
+     - 8.709
+     - 11.266
+     - 3.6 %
+     - 101
+   * - Vector mismatch shaping, second order
+     - 3e-3
+     - 0.664
+     - 1.170
+     - 1.722
+     - 96.7 %
+     - 181
+   * - Decimator-weighted selection
+     - 3e-3
+     - 0.322
+     - 0.359
+     - 0.377
+     - 100 %
+     - 184
+   * - Calibration
+     - 3e-3
+     - 0.859
+     - 0.976
+     - 1.015
+     - 99.6 %
+     - 78
+
+Decimator-weighted selection is chosen, on merit alone: it is the only scheme
+that holds every draw at the limit, with its worst draw at 0.377. Its counters
+need 15 bits with their sign. Calibration is limited by its own noisy
+conversions and keeps 0.86 at both sigmas. The two-phase DAC of A High
+Resolution Multi-Bit Incremental Converter Insensitive to DAC Mismatch Error
+was run as a study: its single-bit first phase runs away in this third-order
+loop above about 0.3 to 0.5 Vref, so it was left out of the table.
+
+With the extracted weights of the DAC array (section 2.4) and its coupling
+(2.08 aF at most), every scheme other than calibration gives 0.354 when the
+first cycle's coupling charge follows the previous conversion's last code,
+the worst of the five possible codes. With RST held through the first PH1,
+which clears that charge, they give 0.310 to 0.312. The chosen configuration
+converts a sine of 0.7 Vref with an SNDR of 113.2 dB. The figure below shows
+the error against the input with the extracted weights and the chosen scheme,
+on 2001 inputs for the picture only.
+
+.. image:: figures/model_error.svg
+   :width: 100%
+
+3.3 Resized unit
+----------------
+
+One capacitor of one half was drawn larger by 0.05 % to 40 % in 56 steps,
+each unit in turn, with the other units equal, and the model was run on each
+copy. The resize that each scheme tolerates is the largest below which every
+step holds the bound, and the break is the smallest step that gives 2.0 or
+more. Both are listed in the following table for the least and the most
+sensitive unit. One capacitor moves its pair weight by half the resize.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Scheme
+     - Tolerated (%)
+     - Breaks twice from (%)
+     - Units
+   * - Fixed order
+     - below 0.05
+     - 0.05
+     - every unit
+   * - DWA
+     - 0.12 to 0.24
+     - 0.35 to 0.57
+     - 0 and 3, then 1 and 2
+   * - Vector mismatch shaping
+     - 1.04 to 1.18
+     - 3.12
+     - every unit
+   * - Decimator-weighted selection
+     - 13.4 to 15.1
+     - 35.4 to 40
+     - 1 and 2, then 0 and 3
+   * - Calibration
+     - 15.1 to 40
+     - not reached
+     - every unit
+
+Under the chosen scheme a unit capacitor may be 13.4 % off before the bound
+is broken, a pair weight 6.7 %, against the measured unit sigma of 5.1e-4,
+and the extracted spread of section 2.4 becomes the row
+``dac_weight_spread``, at most that 6.7 %. The least sensitive units are 0
+and 3, whose capacitor must be drawn 40 % larger, a side of about 9.5 um in
+place of 8 um, to give twice the bound. The resized-unit fault is sized on
+that figure when it is built on the extracted array, and it stays in
+``signoff/pending`` until then.

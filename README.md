@@ -14,7 +14,8 @@ On a fresh machine, from the repository's root:
     make test     # unit tests, then the same flow
 
 `make crossings` runs the OTA's benches once at the crossings of the
-operating range, outside CI, and `make pictures` redraws the datasheet
+operating range, `make study` runs the modulator model's loop and unit
+selection study, both outside CI, and `make pictures` redraws the datasheet
 pictures.
 
 ## Tools
@@ -32,7 +33,7 @@ which CI prints at the end of every run.
 |---|---|
 | layoutkit/ | the library: tech, magic, netlist, cell, route, primitives, checks |
 | layoutkit/blocks/ | blocks of the integrator drawn from the primitives (the OTA and the DAC array so far) |
-| model/ | the DAC weight reader (`python3 -m model.weights NETLIST`), later the modulator model |
+| model/ | the DAC weight reader (`python3 -m model.weights NETLIST`), the modulator model (`python3 -m model.modulator`) and its study |
 | xschem/ | schematics and symbols of every cell |
 | benches/ | the DAC weight command bench |
 | xschem/tb/ | testbench schematics, netlisted by `make benches` into build/benches |
