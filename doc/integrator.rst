@@ -478,17 +478,20 @@ The DAC array holds every capacitor of the first integrator in one
 common-centroid array of cap_mim_m3_1 units of 8 um by 8 um. Each half has
 four sampling and DAC units, whose top plates share the net XP or XN and
 whose bottom plates have a net of their own, and N_i integration units
-between the summing node (SP or SN) and the output side (FP or FN). N_i is 5
-until the model study sets it, and it is the multiplier of CIP and CIN in
-``xschem/dac_array.sch``. A ring of 26 dummy units on VSS surrounds the
+between the summing node (SP or SN) and the output side (FP or FN). N_i is 8,
+which gives the first coefficient k1 = 0.5 that the model study chose
+(section 3.1), and it is the multiplier of CIP and CIN in
+``xschem/dac_array.sch``. A ring of 32 dummy units on VSS surrounds the
 array.
 
 DAC unit j is the pair of CPj on the P half and CNj on the N half, and its
 differential weight is C(BPj,XP) + C(BNj,XN) - C(BPj,XN) - C(BNj,XP). The
 two units of each pair sit point-symmetric about the centre of the array,
 and so do the integration units of the two halves, so a linear gradient
-cancels in every weight. Every column holds the top plates of one net only,
-so no line of a summing node runs over a DAC unit.
+cancels in every weight. The DAC units of each half share their centroid with
+that half's integration units, so a gradient leaves k1 alone as well. Every
+column holds the top plates of one net only, so no line of a summing node
+runs over a DAC unit.
 
 2.1 Ports
 ---------
@@ -555,43 +558,49 @@ refuses a dummy count that does not fill the ring.
      - FP, FN
      - 8
      - 8
-     - 5
+     - 8
      - integration units (N_i)
    * - CD
      - VSS
      - VSS
      - 8
      - 8
-     - 26
+     - 32
      - dummy ring
 
 2.3 Layout
 ----------
 
 The layout is drawn by ``layoutkit/blocks/dac_array.py`` with the MIM array
-primitive. The units stand in 2 rows of 9 columns in the pattern below,
+primitive. The units stand in 2 rows of 12 columns in the pattern below,
 where A, B, C and E are DAC units 0 to 3 and F the integration units, in
 capitals on the P half and in lower case on the N half. The top row is
 given first.
 
 .. list-table::
-   :widths: 10 10 10 10 10 10 10 10 10
+   :widths: 8 8 8 8 8 8 8 8 8 8 8 8
 
    * - F
      - A
      - F
+     - F
      - C
      - F
+     - f
      - e
+     - f
      - f
      - b
      - f
    * - F
      - B
      - F
+     - F
      - E
+     - F
      - f
      - c
+     - f
      - f
      - a
      - f
@@ -613,7 +622,7 @@ metal2 opened only where the tracks leave.
 .. image:: figures/dac_array.png
    :width: 100%
 
-The cell measures 9459 um2. It is clean in the kit's KLayout DRC deck and in
+The cell measures 11970 um2. It is clean in the kit's KLayout DRC deck and in
 Magic's full rules, and it matches its schematic in LVS, in ``signoff run
 signoff/integrator.toml`` (signoff 1.6c) on 2026-12-20. The extraction
 keeps capacitance only, because Magic's resistance extraction can fail on a
@@ -837,8 +846,8 @@ gain of four units over five integration units, it is 0.483 Vref or 0.217 V on
 each output, close to the 0.25 V at which the OTA's gain falls to 66.6 dB at
 ff, 125 C and 1.62 V (section 1.6). The first coefficient is therefore
 k1 = 0.5, eight integration units on each half with the products of the loop
-held, which leaves the same error_ratio. The DAC array still draws five
-integration units, and ``signoff/pending`` holds the change.
+held, which leaves the same error_ratio. The DAC array draws them (section
+2.2).
 
 The second-order loop, k = (0.5, 1) and f = (3, 1), was run against its own
 bound 2 Vref/(M(M-1)) as a study. It gives 0.458 at plus and minus 0.8 Vref

@@ -30,13 +30,13 @@ C {lab_pin.sym} 0 190 0 1 {name=l14 sig_type=std_logic lab=BN2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 160 0 0 {name=CN3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 130 0 1 {name=l15 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 160 190 0 1 {name=l16 sig_type=std_logic lab=BN3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 160 0 0 {name=CIP model=cap_mim_m3_1 W=8 L=8 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 160 0 0 {name=CIP model=cap_mim_m3_1 W=8 L=8 MF=8 spiceprefix=X}
 C {lab_pin.sym} 320 130 0 1 {name=l17 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 320 190 0 1 {name=l18 sig_type=std_logic lab=FP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 160 0 0 {name=CIN model=cap_mim_m3_1 W=8 L=8 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 160 0 0 {name=CIN model=cap_mim_m3_1 W=8 L=8 MF=8 spiceprefix=X}
 C {lab_pin.sym} 480 130 0 1 {name=l19 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 480 190 0 1 {name=l20 sig_type=std_logic lab=FN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 160 0 0 {name=CD model=cap_mim_m3_1 W=8 L=8 MF=26 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 160 0 0 {name=CD model=cap_mim_m3_1 W=8 L=8 MF=32 spiceprefix=X}
 C {lab_pin.sym} 640 130 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 190 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=XP}

@@ -8,7 +8,8 @@ CELL = "dac_array"
 
 # DAC unit j is the pair CPj, CNj, and the integration units are CIP, CIN.
 # Each pair sits point-symmetric about the centre, and every column holds the
-# top plates of one net, so no summing-node line runs over a DAC unit.
+# top plates of one net, so no summing-node line runs over a DAC unit. The
+# DAC units of each half share their centroid with its integration units.
 GROUPS = {
     "A": ["CP0", "CN0"],
     "B": ["CP1", "CN1"],
@@ -17,8 +18,8 @@ GROUPS = {
     "F": ["CIP", "CIN"],
 }
 PATTERN = [
-    "FAFCFefbf",
-    "FBFEfcfaf",
+    "FAFFCFfeffbf",
+    "FBFFEFfcffaf",
 ]
 
 
