@@ -197,8 +197,12 @@ They are listed in the following table.
        over fixed-seed Monte Carlo draws of extracted weights plus the
        measured unit sigma to at most 1.0.
      - The model study shows decimator-weighted selection at 0.377 on its
-       worst of 1000 draws at 3e-3. The project row on the integrator's
-       bench is not built yet (pending).
+       worst of 1000 draws at 3e-3. The ``dac_modulator`` bench runs the
+       chosen configuration on the AC unit capacitances of the extracted
+       array, and the row ``mismatch_conversion_error`` holds every one of
+       20 mismatch samples to 1.0 (0.363 at worst), beside
+       ``conversion_error_dac_array`` at every corner (0.368 at worst).
+       The locked ``conversion_error`` waits for the integrator (pending).
    * - SR-02
      - No row checks that the input is sampled
      - With a boosted gate that reaches only VDD = 1.8 V and INP at 1.26 V
@@ -286,9 +290,12 @@ listed in the following table.
        ``dac_sum_coupling`` holds the largest coupling to 5 aF (2.08 aF
        measured), and ``dac_coupling_check`` compares it with an AC run.
        The model applies each unit's coupling as a code difference from the
-       previous conversion's last code. With the extracted coupling the
-       worst previous code gives 0.354 against 0.310 without it. RST through
-       the first PH1 is not built yet (pending).
+       previous conversion's last code. The rows
+       ``conversion_error_dac_array`` and ``mismatch_conversion_error`` run
+       that term on the extracted array, with the coupling charge from the
+       worst previous code, and give 0.354 to 0.368 over the corners
+       against 0.310 without the coupling. RST through the first PH1 is not
+       built yet (pending).
    * - DR-14
      - Charge at the PH2 edge and from the boosted gate falls outside the
        weights

@@ -672,8 +672,8 @@ review gives the DAC schemes are about 3e-6 for fixed order and 1e-4 for
 DWA (DR-06), so the layout's own spread fits both. The model study chose
 decimator-weighted selection (section 3.2), whose room is 6.7 % of a pair
 weight, and the row ``dac_weight_spread`` holds the spread to it. The kit's mismatch, not the layout, sets the weights'
-spread on silicon (Section 2.5), and the model study judges it with the
-Monte Carlo row of SR-01.
+spread on silicon (Section 2.5), and the row ``mismatch_conversion_error``
+of SR-01 judges it on mismatch samples of the extracted array (section 3.4).
 
 The weights at the other corners move with the kit's capacitance per area,
 to 316.121 fF at ss_hot and 243.914 fF at ff_cold and ss_lowrc_125, which
@@ -1015,3 +1015,83 @@ and 3, whose capacitor must be drawn 40 % larger, a side of about 9.5 um in
 place of 8 um, to give twice the bound. The resized-unit fault is sized on
 that figure when it is built on the extracted array, and it stays in
 ``signoff/pending`` until then.
+
+3.4 Extracted array
+-------------------
+
+The ``dac_modulator`` bench (``benches/dac_modulator.py``) runs the chosen
+configuration on the extracted DAC array for every corner and every mismatch
+sample. It drives XP and then XN with 1 V in an AC simulation of the
+extracted netlist, with the header of the run, and reads the charge into
+every bottom plate, so each unit capacitance carries the kit's own mismatch
+of that sample. Unit j is C(BPj,XP) - C(BPj,XN) on the P half and
+C(BNj,XN) - C(BNj,XP) on the N half. The parasitic capacitors carry no
+mismatch, so each bottom plate's coupling to SP and SN is taken from the
+weight reader on the same netlist. The model then runs the loop, range,
+decimator and selection of sections 3.1 and 3.2 (``CHOSEN`` and
+``chosen()`` in ``model/study.py``), with the first cycle's coupling charge
+from the worst previous code. The bench also prints the pair weight spread
+of the AC capacitances.
+
+Two rows hold the bench's error_ratio to at most 1.0. The row
+``conversion_error_dac_array`` holds it at every corner, and
+``mismatch_conversion_error`` holds it on each of 20 mismatch samples at tt,
+where every sample must meet the bound. The locked row ``conversion_error``
+stays in ``signoff/pending`` until the integrator is built. The figures at
+each corner are listed in the following table. They were printed by
+``signoff run signoff/integrator.toml -j 2`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - error_ratio
+     - Worst input (Vref)
+     - Pair weight spread
+   * - tt
+     - 0.3605
+     - -0.4606
+     - 0
+   * - ss_hot
+     - 0.354
+     - 0.6906
+     - 0
+   * - ff_cold
+     - 0.368
+     - 0.5020
+     - 0
+   * - ss_lowrc_125
+     - 0.368
+     - 0.5020
+     - 0
+
+Without its coupling, the same array gives 0.310. The 2.08 aF of coupling
+is the same at every corner, while the unit capacitance follows the kit's
+capacitance per area, so the corners with the smaller units (ff_cold and
+ss_lowrc_125) give the larger error. The study's 0.354 of section 3.2 was
+printed on the array before it took eight integration units, and the model
+on the reader's weights of the present netlist gives 0.3605 at tt, the same
+as the bench.
+
+The figures over the 20 mismatch samples of the same run are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Range
+     - Worst sample
+   * - error_ratio
+     - 0.3605 to 0.363
+     - 1 (also 3, 8, 13, 14 and 17)
+   * - Pair weight spread
+     - 1.2e-4 to 1.43e-3
+     - 13
+
+The kit's mismatch adds at most 0.0025 to the 0.3605 of the nominal array
+at tt, and the largest pair spread of 1.43e-3 is about 2 % of the scheme's
+room of 6.7 % (section 3.3). Each run takes 5.1 s to
+6.0 s on one core, 135 s for the 24 runs of the two rows.

@@ -129,14 +129,24 @@ def _read_toml(path, units):
 def _read_netlist(path, units):
     try:
         extracted = extraction.read(path)
-        pairs = extraction.PAIRS
-        if len(pairs) != units:
-            raise DacError(f"{path}: the array has {len(pairs)} units, not {units}")
-        (top_p, top_n), (sum_p, sum_n) = extraction.TOPS, extraction.SUMS
-        c = extracted.capacitance
-        return Dac([c(p, top_p) - c(p, top_n) for p, _ in pairs],
-                   [c(n, top_n) - c(n, top_p) for _, n in pairs],
-                   [c(p, sum_p) - c(p, sum_n) for p, _ in pairs],
-                   [c(n, sum_n) - c(n, sum_p) for _, n in pairs])
+        if len(extraction.PAIRS) != units:
+            raise DacError(f"{path}: the array has {len(extraction.PAIRS)} units, not {units}")
+        return assemble(extracted.capacitance)
     except extraction.WeightError as error:
         raise DacError(str(error)) from None
+
+
+def assemble(capacitance):
+    """Both halves and their coupling from the capacitance between two nets.
+
+    capacitance(bottom, net) gives fF. Unit j is C(BPj,XP) - C(BPj,XN) on the
+    positive half and C(BNj,XN) - C(BNj,XP) on the negative one, and each
+    coupling is that to its own half's summing node less that to the other's.
+    """
+    pairs = extraction.PAIRS
+    (top_p, top_n), (sum_p, sum_n) = extraction.TOPS, extraction.SUMS
+    c = capacitance
+    return Dac([c(p, top_p) - c(p, top_n) for p, _ in pairs],
+               [c(n, top_n) - c(n, top_p) for _, n in pairs],
+               [c(p, sum_p) - c(p, sum_n) for p, _ in pairs],
+               [c(n, sum_n) - c(n, sum_p) for _, n in pairs])

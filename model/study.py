@@ -24,6 +24,9 @@ DRAWS    = 1000
 REPEATS  = 64
 NETLIST  = "build/signoff/integrator/netlists/dac_array.spice"
 
+# scheme the study chose, which the dac_modulator bench runs
+CHOSEN   = "weighted"
+
 # one capacitor of one half drawn larger, from 0.05 % to 40 %
 RESIZES  = np.geomspace(5e-4, 0.4, 56)
 
@@ -32,6 +35,12 @@ RESIZES  = np.geomspace(5e-4, 0.4, 56)
 
 def settings(scheme, span=SPAN, previous=0):
     return modulator.Settings(scheme=scheme, span=span, previous=previous, repeats=REPEATS)
+
+
+def chosen():
+    """Loop and run settings of the chosen configuration, with the coupling
+    charge of the first cycle from the worst previous code."""
+    return modulator.Loop(gain_db=GAIN_DB), settings(CHOSEN, SPAN, "worst")
 
 
 def ratio(job):

@@ -2,47 +2,15 @@
 # test_dac_benches.py  AC weight bench of the DAC array
 # ----------------------------------------------------------------------------
 
-import os
-import re
-import shutil
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-from conftest import CASES
+from conftest import command_bench, printed
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "dac_weights.py"
 CASE = "dac_cross_case.spice"
 
 
-@pytest.fixture
-def setting(tmp_path):
-    """Header of the kit's typical section, as signoff writes it, and a run folder."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    kit = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
-    section = re.search(r"(?ms)^\.lib tt\s*$(.*?)^\.endl", (kit / "sky130.lib.spice").read_text())[1]
-    lines = [re.sub(r"^\.include\s+(\S+)", lambda match: f".include {kit / match[1]}", line)
-             for line in section.splitlines() if line.startswith(".")]
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join([*lines, ".temp 27", ".param vdd=1.8"]) + "\n")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(CASES / CASE), "SIGNOFF_DIR": str(folder)}
-
-
 def bench(setting, **changes):
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    environment |= {name: value for name, value in (setting | changes).items() if value is not None}
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
-
-
-def printed(text, name):
-    return [float(value) for value in re.findall(rf"(?m)^{name} = (\S+)$", text)]
+    return command_bench("benches/dac_weights.py", setting, **changes)
 
 
 # ---- Refusals ---------------------------------------------------------------

@@ -35,7 +35,7 @@ which CI prints at the end of every run.
 | layoutkit/blocks/ | blocks of the integrator drawn from the primitives (the OTA and the DAC array so far) |
 | model/ | the DAC weight reader (`python3 -m model.weights NETLIST`), the modulator model (`python3 -m model.modulator`) and its study |
 | xschem/ | schematics and symbols of every cell |
-| benches/ | the DAC weight command bench |
+| benches/ | the command benches of the DAC array: its weights and the modulator on it |
 | xschem/tb/ | testbench schematics, netlisted by `make benches` into build/benches |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, own cases and planted faults |
