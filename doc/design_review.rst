@@ -115,8 +115,11 @@ The eleven findings of the design review are listed in the following table.
        the bound by at least 2 times under the chosen scheme.
      - Calibration stays a study and is not chosen. The model study finds
        that unit 0 or 3 drawn 40 % larger breaks the bound twice under the
-       chosen scheme. The fault on the extracted array is not built yet
-       (pending).
+       chosen scheme. The fault ``dac_unit_resized`` draws the P-half
+       capacitor of unit 0 at 9.5 um in place of 8 um, and its faulted copy,
+       clean in DRC and LVS, gives an error_ratio of 2.78 on its extracted
+       weights. The fault covers this finding once a full run catches it on
+       ``conversion_error_dac_array`` (pending).
    * - DR-08
      - Layout check accepts an outer ring for a deleted inner one
      - The OTA, CMFB and bias share one deep n-well whose ring encloses all
@@ -269,8 +272,12 @@ listed in the following table.
        unit must still fit the array.
      - The model study resizes each capacitor of each half in 56 steps and
        finds the break for each unit, 35.4 % for units 1 and 2 and 40 % for
-       units 0 and 3. The fault on the extracted array is not built yet
-       (pending).
+       units 0 and 3. The fault ``dac_unit_resized`` draws one capacitor of
+       unit 0 at 9.5 um, with the array's pitch and grounded lines set by the
+       larger unit, and the model gives 2.78 on the faulted copy's extracted
+       weights, whose unit 0 grew by 55.7 fF against 53.4 fF by hand. The
+       fault covers this finding once a full run catches it on
+       ``conversion_error_dac_array`` (pending).
    * - DR-13
      - DAC bottom plates couple into the summing node
      - A DAC bottom plate beside a summing-node plate adds its coupling

@@ -664,8 +664,8 @@ on 2026-12-20.
      - at most 5 aF
 
 Each weight is two units of 132.845 fF plus the plate-to-plate capacitance
-that the extraction finds beside each unit, 6.480 fF for a unit in the lower
-row and 6.450 fF for one in the upper row. Every pair holds one unit of each
+that the extraction finds beside each unit, 6.480 fF for a unit in the upper
+row and 6.450 fF for one in the lower row. Every pair holds one unit of each
 row, so the four weights are equal. The spread is below the resolution of
 the extracted values, 0.01 aF or 4e-8 of a weight. The rooms that the design
 review gives the DAC schemes are about 3e-6 for fixed order and 1e-4 for
@@ -685,7 +685,7 @@ change of its reference from one cycle to the next, which no unit selection
 cancels. The summing-node plates are the top plates of the integration
 units, which face only grounded lines, and the largest coupling from any DAC
 bottom plate to SP or SN is 2.08 aF, against the 5 aF that the row
-``dac_sum_coupling`` allows. It is found beside the units of the lower row
+``dac_sum_coupling`` allows. It is found beside the units of the upper row
 only. The AC run reads the same 2.08 aF, which the row
 ``dac_coupling_check`` holds to within 0.5 aF of the reader.
 
@@ -1012,6 +1012,89 @@ is broken, a pair weight 6.7 %, against the measured unit sigma of 5.1e-4,
 and the extracted spread of section 2.4 becomes the row
 ``dac_weight_spread``, at most that 6.7 %. The least sensitive units are 0
 and 3, whose capacitor must be drawn 40 % larger, a side of about 9.5 um in
-place of 8 um, to give twice the bound. The resized-unit fault is sized on
-that figure when it is built on the extracted array, and it stays in
-``signoff/pending`` until then.
+place of 8 um, to give twice the bound. The resized-unit fault of section 3.4
+is drawn at that size.
+
+3.4 Resized-unit fault
+----------------------
+
+The planted fault ``tests/faults/dac_unit_resized.patch`` draws CP0, the
+P-half capacitor of DAC unit 0, at 9.5 um by 9.5 um in place of 8 um by
+8 um. The size is changed in the schematic, so LVS compares equal sizes. The
+MIM array primitive refuses units of unequal size, so the patch takes that
+refusal out and computes the pitch, the grounded lines and the bottom-plate
+channels from the largest unit. Every unit keeps its place in the pattern,
+and its via2 stub and via4 cuts are placed from its own generated shapes, as
+in the clean array. The larger pitch leaves the metal4 tie of each dummy in
+the left column 1.15 um long between the frame and the dummy's top plate,
+which Magic's met4.5a rule flags, so the patch also widens the dummies' ties
+from 2 um to 3.2 um. The faulted array measures 14576 um2 against 11970 um2.
+
+A copy of the project with the patch applied was built by ``make netlists
+layouts`` and passed ``signoff run signoff/integrator.toml --only
+drc,lvs,pex -j 2`` on 2026-12-20: the array is clean in DRC and matches its
+schematic in LVS. Its weights were read by ``python3 -m model.weights
+build/signoff/integrator/netlists/dac_array.spice`` and again by the AC
+charge run of ``signoff sim signoff/integrator.toml dac_weights --corner tt``
+in the same copy, which agree to within 1e-13 %. They are compared with the
+clean array (section 2.4) in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Clean
+     - Faulted
+     - Change
+   * - MIM of CP0
+     - 132.845 fF
+     - 186.245 fF
+     - 53.400 fF
+   * - Plate-to-plate capacitance beside CP0
+     - 6.480 fF
+     - 8.812 fF
+     - 2.332 fF
+   * - Plate-to-plate capacitance beside CN0
+     - 6.450 fF
+     - 6.465 fF
+     - 0.015 fF
+   * - Weight of unit 0
+     - 278.620 fF
+     - 334.368 fF
+     - 55.748 fF
+   * - Weight of each of the units 1 to 3
+     - 278.620 fF
+     - 278.668 fF
+     - 0.048 fF
+   * - Spread, largest less smallest over the mean
+     - 0
+     - 0.190
+     -
+
+By hand, the drawn size adds 2 fF/um2 x (9.65 x 9.65 - 8.15 x 8.15) um2 =
+53.400 fF to the weight of unit 0, which is 40.2 % of the capacitor and
+19.2 % of the pair weight. The extraction finds 55.748 fF, or 20.0 %. The
+difference of 2.348 fF is the wiring: 2.332 fF more plate-to-plate
+capacitance beside the larger unit and 0.015 fF beside CN0, whose
+surroundings moved with the pitch. The pitch also adds 0.048 fF to every
+other weight.
+
+The model on the faulted copy's extracted weights, ``python3 -m
+model.modulator --weights build/signoff/integrator/netlists/dac_array.spice
+--scheme weighted --span 0.7 --gain-db 70`` on 2026-12-20, gives an
+error_ratio of 2.78 (2.7815, at -0.690 Vref), the same as the resize study
+with ideal other units. The same command on the clean array gives 0.361. The
+fault therefore breaks the bound by 2.78 times and must fail the row
+``conversion_error_dac_array``, which is its entry in
+``signoff/integrator.toml``. Until a full run has caught it there, it stays
+in ``signoff/pending``.
+
+The faulted copy also misses three DAC rows that see the larger unit. Its
+spread of 0.190 misses ``dac_weight_spread`` (at most 0.067), and ``dac_mc``
+pools the 195 fF unit with the 139 fF ones, so ``dac_unit_sigma`` and
+``dac_mismatch_model`` read 0.133 (``signoff sim signoff/integrator.toml
+dac_mc --corner tt`` in the copy). Each unit alone keeps within 628 ppm. The
+largest coupling to a summing node is 4.99 aF against the 5 aF of
+``dac_sum_coupling``, up from 2.08 aF on the same four upper-row units, so it
+follows the wider pitch and not the larger unit.

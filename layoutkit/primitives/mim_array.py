@@ -39,6 +39,12 @@ class Unit:
     name: str
     top: str
     bottom: str
+    w: float
+    l: float
+
+    @property
+    def size(self):
+        return (self.w, self.l)
 
 
 @dataclass
@@ -142,8 +148,9 @@ def plan(netlist_path, cell, groups, pattern, dummy="CD", kit=tech.KIT):
         raise LayoutError(f"dummy {dummy} is also named in a group")
     dummy_device = netlist.instance(devices, dummy)
 
+    # the dummy ring sets the array's unit
     reference = None
-    for name, device in list(found.values()) + [(dummy, dummy_device)]:
+    for name, device in [(dummy, dummy_device)] + list(found.values()):
         _check_unit(device, name, reference)
         reference = reference or device
     net = dummy_device.nets["C"]
@@ -157,8 +164,12 @@ def plan(netlist_path, cell, groups, pattern, dummy="CD", kit=tech.KIT):
         raise LayoutError(f"dummy {dummy} has {dummy_device.m} units, the ring around "
                           f"{rows} x {columns} units holds {ring}")
 
-    grid = [[Unit(label, found[label][0], found[label][1].nets["C"], found[label][1].nets["B"])
-             for label in line] for line in pattern]
+    grid = []
+    for line in pattern:
+        grid.append([])
+        for label in line:
+            name, device = found[label]
+            grid[-1].append(Unit(label, name, device.nets["C"], device.nets["B"], device.w, device.l))
     slots = 2 if reference.w >= TWO_LINES_MIN - 1e-9 else 1
     _check_columns(grid, slots)
     return Plan(pins, reference.w, reference.l, grid, net, slots)
@@ -224,9 +235,12 @@ def draw(netlist_path, cell, groups, pattern, dummy="CD", kit=tech.KIT):
     on a p-tap ring around it, and one bus for each plate net outside."""
     arranged = plan(netlist_path, cell, groups, pattern, dummy, kit)
     layout = Cell(cell)
-    child = layout.read_cell(magic.capacitor(MODEL, arranged.w, arranged.l))
-    shapes = unit_shapes(layout, child)
     rows, columns = len(arranged.grid), len(arranged.grid[0])
+    ring = (arranged.w, arranged.l)
+    sizes = {ring} | {unit.size for line in arranged.grid for unit in line}
+    children = {size: layout.read_cell(magic.capacitor(MODEL, *size)) for size in sorted(sizes)}
+    drawn = {size: unit_shapes(layout, child) for size, child in children.items()}
+    shapes = drawn[ring]
     step = pitch(shapes, rows)
     if arranged.slots == 2 and shapes.top.width() < 2 * TOP_SLOT + 1.18 - 1e-9:
         raise LayoutError(f"the generated top plate is {shapes.top.width():.2f} um wide, too "
@@ -239,13 +253,15 @@ def draw(netlist_path, cell, groups, pattern, dummy="CD", kit=tech.KIT):
 
     for column in range(-1, columns + 1):
         for row in range(-1, rows + 1):
-            layout.place(child, *origin(column, row))
+            inside = 0 <= column < columns and 0 <= row < rows
+            size = arranged.grid[rows - 1 - row][column].size if inside else ring
+            layout.place(children[size], *origin(column, row))
 
     frame = _lines(layout, step, origin, rows, columns)
     _strip_shields(layout, shapes, step, origin, arranged.slots, frame, columns)
     _dummy_ties(layout, shapes, step, origin, rows, columns)
-    tracks = _bottom_tracks(layout, arranged, shapes, step, origin)
-    lines = _top_lines(layout, arranged, shapes, origin)
+    tracks = _bottom_tracks(layout, arranged, drawn, step, origin)
+    lines = _top_lines(layout, arranged, drawn, origin)
     outer = _shield(layout, frame, arranged.net, tracks)
     _buses(layout, arranged, outer, tracks, lines)
     return layout
@@ -337,18 +353,19 @@ def _dummy_ties(layout, shapes, step, origin, rows, columns):
                            y + cy4 + half)
 
 
-def _bottom_tracks(layout, arranged, shapes, step, origin):
+def _bottom_tracks(layout, arranged, drawn, step, origin):
     """From each bottom plate a via2 stub to its own track in the channel on
     its right, the lowest unit on the innermost track. Returns x and top end
     of every track by net."""
     rows = len(arranged.grid)
     cut = tech.CUTS["met2"][1]
-    via_x = tech.snap_up(shapes.capm.right + tech.CAPM_VIA2_SPACE + 0.05 + cut / 2)
-    stub_y = tech.snap(shapes.capm.center().y)
     tracks = {}
     for index, line in enumerate(arranged.grid):
         row = rows - 1 - index
         for column, unit in enumerate(line):
+            capm = drawn[unit.size].capm
+            via_x = tech.snap_up(capm.right + tech.CAPM_VIA2_SPACE + 0.05 + cut / 2)
+            stub_y = tech.snap(capm.center().y)
             x, y = origin(column, row)
             left = tech.snap(x + step.line3[0] + TRACK_MARGIN + row * TRACK_PITCH)
             right = round(left + TRACK_WIDTH, 6)
@@ -358,11 +375,10 @@ def _bottom_tracks(layout, arranged, shapes, step, origin):
     return tracks
 
 
-def _top_lines(layout, arranged, shapes, origin):
+def _top_lines(layout, arranged, drawn, origin):
     """Metal5 lines over every column, each unit's top plate cut up to the
     line of its net. Returns x and bottom end of every line by net."""
     rows, columns = len(arranged.grid), len(arranged.grid[0])
-    top = shapes.top
     offsets = [-TOP_SLOT, TOP_SLOT] if arranged.slots == 2 else [0.0]
     enclosure = tech.CUTS["met4"][3]
     cut, space = tech.CUTS["met4"][1], tech.CUTS["met4"][2]
@@ -370,14 +386,16 @@ def _top_lines(layout, arranged, shapes, origin):
     for column in range(columns):
         nets = _nets(arranged.pins, {line[column].top for line in arranged.grid})
         slots = [nets[index % len(nets)] for index in range(len(offsets))]
+        lowest = drawn[arranged.grid[-1][column].size].top
         x0, _ = origin(column, 0)
-        start = origin(column, 0)[1] + top.bottom - LINE_END
+        start = origin(column, 0)[1] + lowest.bottom - LINE_END
         for offset, net in zip(offsets, slots):
-            x = tech.snap(x0 + top.center().x + offset)
+            x = tech.snap(x0 + lowest.center().x + offset)
             lines.setdefault(net, []).append((x, start))
             for index, line in enumerate(arranged.grid):
                 if line[column].top != net:
                     continue
+                top = drawn[line[column].size].top
                 _, y = origin(column, rows - 1 - index)
                 route.cuts(layout, "via4", cut, space, x - cut / 2, y + top.bottom + enclosure,
                            x + cut / 2, y + top.top - enclosure)
