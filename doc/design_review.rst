@@ -118,8 +118,8 @@ The eleven findings of the design review are listed in the following table.
        chosen scheme. The fault ``dac_unit_resized`` draws the P-half
        capacitor of unit 0 at 9.5 um in place of 8 um, and its faulted copy,
        clean in DRC and LVS, gives an error_ratio of 2.78 on its extracted
-       weights. The fault covers this finding once a full run catches it on
-       ``conversion_error_dac_array`` (pending).
+       weights. ``signoff run signoff/integrator.toml`` catches it on
+       ``conversion_error_dac_array`` with 2.50 to 2.78 over the corners.
    * - DR-08
      - Layout check accepts an outer ring for a deleted inner one
      - The OTA, CMFB and bias share one deep n-well whose ring encloses all
@@ -280,8 +280,8 @@ listed in the following table.
        unit 0 at 9.5 um, with the array's pitch and grounded lines set by the
        larger unit, and the model gives 2.78 on the faulted copy's extracted
        weights, whose unit 0 grew by 55.7 fF against 53.4 fF by hand. The
-       fault covers this finding once a full run catches it on
-       ``conversion_error_dac_array`` (pending).
+       full sign-off run catches it on ``conversion_error_dac_array`` with
+       2.50 to 2.78 over the corners.
    * - DR-13
      - DAC bottom plates couple into the summing node
      - A DAC bottom plate beside a summing-node plate adds its coupling

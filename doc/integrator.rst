@@ -717,25 +717,25 @@ signoff/integrator.toml`` on 2026-12-20, at tt.
      - Limit
      - Row
    * - ``unit_ff``, every unit pooled
-     - 509 ppm
+     - 457 ppm
      - at most 3000 ppm
      - ``dac_unit_sigma`` (locked)
    * - ``unit_ff`` against the hand calculation of 550 ppm
-     - 509 ppm
+     - 457 ppm
      - 385 to 770 ppm
      - ``dac_mismatch_model``
    * - Unit 0 to 3, P half
-     - 553, 544, 522, 574 ppm
+     - 553, 513, 616, 509 ppm
      - at most 3000 ppm
      - ``dac_unit0_sigma`` to ``dac_unit3_sigma``
    * - Unit 0 to 3, N half
-     - 535, 509, 524, 561 ppm
+     - 572, 452, 535, 588 ppm
      - at most 3000 ppm
      - ``dac_unit4_sigma`` to ``dac_unit7_sigma``
 
-With 50 samples the estimate of a sigma is good to about 10 %, and every
-unit lies within 8 % of the hand calculation. The limit of 0.3 % is met
-with a factor of 5.4 to spare. The weight of a pair of units then varies by
+With 50 samples the estimate of a sigma is good to about 10 % at one
+standard deviation, and every unit lies within 18 % of the hand calculation.
+The limit of 0.3 % is met with a factor of 4.9 to spare. The weight of a pair of units then varies by
 about 550 ppm / sqrt(2) = 390 ppm from chip to chip, far more than the
 layout's own spread, which is why the model study judges the unit selection
 scheme under Monte Carlo weights.
@@ -957,10 +957,12 @@ was run as a study: its single-bit first phase runs away in this third-order
 loop above about 0.3 to 0.5 Vref, so it was left out of the table.
 
 With the extracted weights of the DAC array (section 2.4) and its coupling
-(2.08 aF at most), every scheme other than calibration gives 0.354 when the
+(2.08 aF at most), every scheme other than calibration gave 0.354 when the
 first cycle's coupling charge follows the previous conversion's last code,
-the worst of the five possible codes. With RST held through the first PH1,
-which clears that charge, they give 0.310 to 0.312. The chosen configuration
+the worst of the five possible codes, on the array as it stood with five
+integration units a half. With RST held through the first PH1, which clears
+that charge, they gave 0.310 to 0.312. The present array of eight
+integration units gives 0.3605 at tt in the same configuration (section 3.4). The chosen configuration
 converts a sine of 0.7 Vref with an SNDR of 113.2 dB. The figure below shows
 the error against the input with the extracted weights and the chosen scheme,
 on 2001 inputs for the picture only.
@@ -1167,8 +1169,8 @@ error_ratio of 2.78 (2.7815, at -0.690 Vref), the same as the resize study
 with ideal other units. The same command on the clean array gives 0.361. The
 fault therefore breaks the bound by 2.78 times and must fail the row
 ``conversion_error_dac_array``, which is its entry in
-``signoff/integrator.toml``. Until a full run has caught it there, it stays
-in ``signoff/pending``.
+``signoff/integrator.toml``. The full run ``make signoff`` on 2026-12-20
+catches it there with 2.50 to 2.78 over the four corners.
 
 The faulted copy also misses three DAC rows that see the larger unit. Its
 spread of 0.190 misses ``dac_weight_spread`` (at most 0.067), and ``dac_mc``
