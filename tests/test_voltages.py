@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# test_voltages.py  Device voltage check on hand-made waveforms
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from layoutkit.checks import voltages
+from layoutkit.checks.voltages import VoltageError
+
+NETLIST = CASES / "voltage_case.spice"
+
+PAST = "1.981000000000000e+00"
+UNDER = "1.979000000000000e+00"
+
+
+def run(raw, netlist=NETLIST, **options):
+    return voltages.check(raw, netlist, "vcase", "xdut", 1.98, **options)
+
+
+def swap(first, second):
+    return [(first, "@"), (second, first), ("@", second)]
+
+
+# ---- Figures ----------------------------------------------------------------
+
+def test_figures_match_a_hand_calculation():
+    report = run(CASES / "voltage_case.raw")
+
+    # XM1 in the first condition at 0 s: G1 = 1.8 V, D = A = 0.2 V
+    assert report.devices["XM1"]["vgd"] == pytest.approx(1.8 - 0.2)
+
+    # XM2 source junction in the second condition at 1 ns: VDD 1.98 V over B 0.4 V
+    assert report.devices["XM2"]["junction_source"] == pytest.approx(1.98 - 0.4)
+    assert report.figures() == pytest.approx({
+        "worst_vgs_v": 1.6, "worst_vgd_v": 1.6, "worst_vds_v": 1.4,
+        "worst_vgb_off_v": 0.0, "worst_junction_v": 1.6, "over_limit": 0})
+
+
+def test_pair_just_past_the_limit_fails(case):
+    report = run(CASES / "voltage_past_case.raw")
+    assert report.over_limit == 1
+    assert report.over[0][:2] == ("XM1", "vgs")
+
+    report = run(case("voltage_past_case.raw", (PAST, UNDER)))
+    assert report.over_limit == 0
+    assert report.worst["worst_vgs_v"] == pytest.approx(1.979)
+
+
+@pytest.mark.parametrize("order", ["as written", "points swapped", "devices swapped"])
+def test_worst_found_in_either_order(case, order):
+    first_gate = "1.700000000000000e+00"
+    replacements = {
+        "as written": [],
+        "points swapped": swap(first_gate, "1.500000000000000e+00"),
+        "devices swapped": swap(first_gate, "1.600000000000000e+00"),
+    }[order]
+    report = run(case("voltage_order_case.raw", *replacements))
+    assert report.worst["worst_vgs_v"] == pytest.approx(1.7)
+    holder = "XM2" if order == "devices swapped" else "XM1"
+    assert report.devices[holder]["vgs"] == pytest.approx(1.7)
+
+
+def test_gate_to_bulk_counts_only_while_off(case):
+    report = run(CASES / "voltage_bulk_case.raw")
+    assert report.devices["XM1"]["vgs"] == pytest.approx(1.9)
+    assert report.devices["XM1"]["vgb_off"] == pytest.approx(0.0)
+    assert report.over_limit == 0
+
+    # gate at 2.0 V below source and drain at 2.2 V
+    off = case("voltage_bulk_case.raw", ("3.100000000000000e+00", "2.000000000000000e+00"),
+               ("1.200000000000000e+00", "2.200000000000000e+00"))
+    report = run(off)
+    assert report.devices["XM1"]["vgb_off"] == pytest.approx(2.0)
+    assert report.over == [("XM1", "vgb_off", pytest.approx(2.0), 1.98)]
+
+
+def test_junction_past_its_own_limit():
+    report = run(CASES / "voltage_case.raw", junction_limit=1.59)
+    assert sorted(item[:2] for item in report.over) == [("XM2", "junction_drain")]
+
+
+def test_ports_from_the_testbench(tmp_path):
+    bench = tmp_path / "bench.spice"
+    bench.write_text("* bench\nxdut a b g1 g2\n+ vdd 0 vcase\n")
+    report = run(CASES / "voltage_case.raw", bench=bench)
+    assert report.worst["worst_vgs_v"] == pytest.approx(1.6)
+
+
+# ---- Refusals ---------------------------------------------------------------
+
+@pytest.mark.parametrize("change", [
+    ("No. Points: 2", "No. Points: 3"),
+    ("\t9.000000000000000e-01", "\t9.0e-0x"),
+    ("Flags: real", "Flags: complex"),
+    ("\t7\tv(xdut.mid)\tvoltage\n", ""),
+    ("Values:", "Valeurs:"),
+])
+def test_garbled_raw_fails(case, change):
+    with pytest.raises(VoltageError):
+        run(case("voltage_order_case.raw", change))
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(VoltageError, match="not found"):
+        run(tmp_path / "none.raw")
+
+
+def test_truncated_raw_fails(tmp_path):
+    raw = tmp_path / "cut.raw"
+    raw.write_text("\n".join((CASES / "voltage_case.raw").read_text().splitlines()[:-3]))
+    with pytest.raises(VoltageError, match="numbers"):
+        run(raw)
+
+
+def test_terminal_not_in_the_raw_file_fails(case):
+    netlist = case("voltage_case.spice", ("XM2 MID G2 B VDD", "XM2 MID G2 B VPP"))
+    with pytest.raises(VoltageError, match="XM2 terminal B net xdut.vpp"):
+        run(CASES / "voltage_case.raw", netlist)
+
+
+@pytest.mark.parametrize("change", [
+    ("XC1 A VSS", "D1 A VSS"),
+    ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__pnp_05v5_W0p68L0p68"),
+    ("XM1 A G1 MID VSS", "XM1 A G1 MID"),
+    (".ends", ".include other.spice\n.ends"),
+])
+def test_unparsed_netlist_line_fails(case, change):
+    with pytest.raises(VoltageError):
+        run(CASES / "voltage_case.raw", case("voltage_case.spice", change))
+
+
+def test_no_mos_device_fails(case):
+    netlist = case("voltage_case.spice", ("XM1 ", "* XM1 "), ("XM2 ", "* XM2 "))
+    with pytest.raises(VoltageError, match="no MOS device"):
+        run(CASES / "voltage_case.raw", netlist)
+
+
+# ---- Command ----------------------------------------------------------------
+
+def command(*arguments):
+    return subprocess.run([sys.executable, "-m", "layoutkit.checks.voltages", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_prints_each_worst_once():
+    result = command(CASES / "voltage_case.raw", NETLIST, "--cell", "vcase")
+    assert result.returncode == 0, result.stdout + result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    for name in ["worst_vgs_v", "worst_vgd_v", "worst_vds_v", "worst_vgb_off_v",
+                 "worst_junction_v", "over_limit"]:
+        assert names.count(name) == 1
+    assert "over_limit = 0" in result.stdout
+
+
+def test_command_exit_codes(tmp_path):
+    assert command(CASES / "voltage_past_case.raw", NETLIST).returncode == 1
+    assert command(CASES / "voltage_past_case.raw", NETLIST, "--limit", "2.0").returncode == 0
+    missing = command(tmp_path / "none.raw", NETLIST)
+    assert missing.returncode == 2 and missing.stdout.startswith("FAIL")
