@@ -28,8 +28,10 @@ BLOCKS   := $(shell $(PYTHON) -c 'from layoutkit.blocks import BLOCKS; print(*BL
 ifeq ($(strip $(BLOCKS)),)
 $(error no block list: layoutkit.blocks cannot be imported with $(PYTHON))
 endif
-BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac pair_mc mirror_dc res_dc tg_ron
-NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice)
+BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac pair_mc mirror_dc res_dc tg_ron bootstrap_sample bootstrap_voltage
+# cells drawn so far only as schematics, signed off on their netlists
+UNDRAWN  := bootstrap
+NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice) $(UNDRAWN:%=$(NETLISTS)/%.spice)
 BENCH_FILES   := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
 .PHONY: all netlists benches views layouts centroids pictures crossings study signoff signoff-primitives signoff-integrator test unit clean

@@ -1180,3 +1180,282 @@ dac_mc --corner tt`` in the copy). Each unit alone keeps within 628 ppm. The
 largest coupling to a summing node is 4.99 aF against the 5 aF of
 ``dac_sum_coupling``, up from 2.08 aF on the same four upper-row units, so it
 follows the wider pitch and not the larger unit.
+
+4 Bootstrapped input switch
+===========================
+
+Each half has one bootstrap circuit, after the bootstrapped switch of Design
+Techniques for Low Power ADCs, Section 4.3, which drives the gates of that
+half's four NMOS input switches (``xschem/bootstrap.sch``). While PH1D is low,
+the boost capacitor CB is charged to VDD by MPC and MNB, and the boosted gate
+GATE is pulled to VSS through MNP and MND. While PH1D is high, MNX pulls the
+gate of MPG low, MPG places CB between GATE and the node BOTTOM, and MNT
+connects BOTTOM to the input, so GATE is held near IN + VDD. MNH then holds
+the gate of MPG at BOTTOM. MNP, whose gate is at VDD, keeps the boosted gate
+voltage away from MND. The PMOS devices MPC, MPX and MPG sit in an n-well of
+their own, tied to the top of CB (TOP), so their junctions stay reverse-biased
+when TOP rises above VDD. An inverter in the cell makes PH1DB. Only the
+schematic exists. The layout, with its shield of GATE from XP and XN, is not
+drawn yet.
+
+4.1 Ports
+---------
+
+The bootstrap has the ports listed in the following table. GATE is an
+internal net and is probed as ``v(x1.gate)``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Description
+   * - IN
+     - input
+     - one side of the differential input, 0.9 V plus and minus 0.315 V
+   * - B0 to B3
+     - inout
+     - bottom plates of the four sampling units of the half
+   * - PH1D
+     - input
+     - delayed sampling phase, the switches are on while it is high
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+4.2 Devices
+-----------
+
+The devices of the schematic are listed in the following table. Every
+transistor is a 1.8 V device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 20 40
+
+   * - Device
+     - Kind
+     - W/L (um)
+     - Role
+   * - MS0 to MS3
+     - nfet_01v8
+     - 1/0.15
+     - input switch of unit j, IN to Bj
+   * - MNT
+     - nfet_01v8
+     - 0.42/0.15
+     - IN to BOTTOM while GATE is high
+   * - MNB
+     - nfet_01v8
+     - 1/0.15
+     - BOTTOM to VSS while PH1D is low
+   * - MPC
+     - pfet_01v8
+     - 1/0.3
+     - VDD to TOP while GATE is low
+   * - MPG
+     - pfet_01v8
+     - 1/0.15
+     - TOP to GATE while PH1D is high
+   * - MPX
+     - pfet_01v8
+     - 0.42/0.15
+     - turns MPG off while GATE is low
+   * - MNX, MNH
+     - nfet_01v8
+     - 0.42/0.15
+     - turn MPG on, by PH1D and then by GATE
+   * - MNP
+     - nfet_01v8
+     - 0.84/0.15
+     - discharge of GATE, gate at VDD
+   * - MND
+     - nfet_01v8
+     - 0.84/0.15
+     - discharge of GATE while PH1D is low
+   * - MPI, MNI
+     - pfet_01v8, nfet_01v8
+     - 0.84/0.15, 0.42/0.15
+     - inverter, PH1D to PH1DB
+   * - CB
+     - cap_mim_m3_1
+     - 8/8
+     - boost capacitor, top plate on TOP
+
+4.3 Boosted gate by hand
+------------------------
+
+CB is 2 fF/um2 x 8.15 um x 8.15 um = 132.8 fF. The gate node carries the
+channel and overlap capacitance of the four input switches (4 x 1.6 fF), of
+MNT, MNH and MPX (3 x 0.7 fF) and of MPC (3.0 fF), about 12 fF in all. The
+schematic netlist carries no junction areas, so the drains of MPG and MNP add
+nothing here, and the extracted netlist will add them. The boost is
+therefore VDD x 132.8/(132.8 + 12) = 0.917 VDD. The hand values and the
+simulated ones at the end of PH1 (tt, schematic, VDD = 1.98 V, from the
+voltage bench below) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Input
+     - By hand (V)
+     - Simulated (V)
+     - Simulated boost
+   * - 1.215 V, units from VREFP
+     - 3.031
+     - 2.972
+     - 0.887 VDD
+   * - 0.585 V, units from VREFN
+     - 2.401
+     - 2.359
+     - 0.896 VDD
+
+The simulation gives about 3 % less boost than the hand value. Part of the
+charge of CB goes into MNB and MND while PH1DB falls, and the gate of MPG
+and the overlap of the input switches load GATE beyond the channel estimate.
+
+4.4 Sampled charge
+------------------
+
+The ``bootstrap_sample`` testbench (``xschem/tb/bootstrap_sample.sch``) drives
+eight copies of the cell, each with four loads of 133 fF to ground: both ends
+of the input range (1.215 V and 0.585 V), with every unit starting from VREFP
+(1.35 V) or VREFN (0.45 V) by an initial condition, each once with a 250 ns
+PH1 and once with a 5 us PH1. PH1D rises 5 ns after PH1 with 1 ns edges, and
+each unit is read when PH1 falls, while PH1D is still high, because the
+charge is fixed when the top-plate switch opens. The bench runs at
+reltol = 1e-6, abstol = 1e-15 A and vntol = 1e-9 V, with a time step and
+largest step of 1 ns, and then runs the same deck again with 0.5 ns.
+
+Its figure ``sample_err_uv`` is the largest difference between the two
+readings of a unit, over the four units, both range ends and both previous
+references, times 2. The factor is the differential input: the other half
+can err by the same amount with the opposite sign. ``sample_resolution_uv``
+is the largest change, taken the same way, of the 5 us readings when the
+step is halved. The row ``bootstrap_sampled_charge`` holds the first to a
+quarter of the bound, 6 x 0.9 V/(100 x 99 x 98)/4 = 1.392 uV, and
+``bootstrap_sample_resolution`` holds the second to 0.139 uV. The figures,
+measured on the schematic netlist by ``signoff sim signoff/integrator.toml
+bootstrap_sample --schematic --corner CORNER`` on 2026-12-20, are listed in
+the following table. Each corner took 29 s on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - sample_err_uv
+     - sample_resolution_uv
+   * - tt
+     - 0
+     - 0
+   * - ss_hot
+     - 0
+     - 0
+   * - ff_cold
+     - 0
+     - 0
+   * - ss_lowrc_125
+     - 0
+     - 0
+
+Every unit reaches its input to the last digit of the simulator within
+250 ns, because each switch's time constant is below 0.2 ns. The rows
+therefore catch a switch that stays off or boosts too little, not a slow
+one of this size. Both rows wait in ``signoff/pending`` for the layout and
+its extracted netlist, which are not done.
+
+4.5 Device voltages
+-------------------
+
+The ``bootstrap_voltage`` testbench (``xschem/tb/bootstrap_voltage.sch``) runs
+four copies of the cell at VDD = 1.98 V for two PH1D cycles, at both range
+ends and from both references, and writes every node to the ngspice ascii
+file ``bootstrap_voltage.raw`` in its run folder for the device voltage
+check. The largest terminal voltages that a quick reading of that file gives
+on the schematic (``signoff sim signoff/integrator.toml bootstrap_voltage
+--schematic --corner tt``, 8 s, on 2026-12-20) are listed in the following
+table. Gate-to-bulk is taken while the channel is off, here while both Vgs and
+Vgd are below 0.3 V (above -0.3 V for PMOS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Device
+     - Vgs (V)
+     - Vgd (V)
+     - Vds (V)
+     - Gate-to-bulk off (V)
+   * - MS0 to MS3
+     - 1.780
+     - 2.069
+     - 0.767
+     - 1.413
+   * - MNT
+     - 1.780
+     - 1.785
+     - 1.599
+     - 0.256
+   * - MNB
+     - 1.987
+     - 2.013
+     - 1.223
+     - 0.188
+   * - MPC
+     - 2.002
+     - 1.981
+     - 1.004
+     - 0.281
+   * - MPG
+     - 1.849
+     - 1.982
+     - 1.981
+     - 0.124
+   * - MPX
+     - 1.981
+     - 1.982
+     - 1.849
+     - 0.281
+   * - MNX
+     - 1.823
+     - 1.980
+     - 1.982
+     - 1.485
+   * - MNH
+     - 1.785
+     - 1.982
+     - 1.982
+     - 0.256
+   * - MNP
+     - 2.006
+     - 2.002
+     - 1.789
+     - 1.980
+   * - MND
+     - 1.987
+     - 1.987
+     - 1.695
+     - 0.188
+   * - MPI
+     - 1.980
+     - 1.980
+     - 2.010
+     - 0.297
+   * - MNI
+     - 1.980
+     - 1.980
+     - 1.987
+     - 0.297
+
+The schematic does not yet meet the device rule of 1.98 V. The input
+switches see 2.07 V from gate to drain when PH1D rises with the units at
+VREFN and the input at 1.215 V, because GATE rises faster than the units
+follow. BOTTOM and the gate of MPG fall to -0.38 V when PH1D falls, which
+forward-biases their junctions, and the clock edges carry GATE, PH1DB and
+the node between MNP and MND 20 mV to 30 mV below VSS, which gives 2.00 V to
+2.01 V on MPC, MNP, MNB and MPI. The bootstrap is therefore not finished:
+its turn-off order and edge rates are still to be set, and the layout and
+the extracted figures are not done.
