@@ -858,8 +858,8 @@ step and 70 dB.
 ------------------
 
 Each selection scheme was run with 1000 fixed-seed draws of every capacitor
-of both halves, at the unit sigma measured by ``dac_mc`` (5.1e-4, section 2.5)
-and at the specification's limit of 3e-3, over plus and minus 0.7 Vref with
+of both halves, at the unit sigma that ``dac_mc`` measured pooled on the array
+of five integration units (5.1e-4) and at the specification's limit of 3e-3, over plus and minus 0.7 Vref with
 the residue step and 70 dB. Calibration is the equation-solving calibration
 of Design Techniques for Low Power ADCs, Section 3.2, modelled with 64
 calibration conversions for each pointer and the sampled kT/C noise of
@@ -948,6 +948,9 @@ table, with the yield at an error_ratio of 1.0.
      - 99.6 %
      - 78
 
+The array of eight integration units reads 457 ppm pooled and 452 to 616 ppm
+per unit (section 2.5), between the two sigmas of the table, and the
+mismatch row of section 3.4 runs the kit's own mismatch on it directly.
 Decimator-weighted selection is chosen, on merit alone: it is the only scheme
 that holds every draw at the limit, with its worst draw at 0.377. Its counters
 need 15 bits with their sign. Calibration is limited by its own noisy

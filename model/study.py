@@ -50,7 +50,7 @@ def ratio(job):
     return modulator.evaluate(loop, dac, settings(scheme, span, previous))["error_ratio"]
 
 
-def loop_table(pool):
+def loop_table():
     rows = []
     for order in (3, 2):
         for gain_db in (math.inf, GAIN_DB):
@@ -218,7 +218,7 @@ def main(argv=None):
     begun = time.perf_counter()
     report = {}
     with multiprocessing.Pool(args.jobs) as pool:
-        report["loops"] = loop_table(pool)
+        report["loops"] = loop_table()
         report["first_gain"] = first_gain_table()
         report["extracted"] = extracted(args.netlist)
         report["monte_carlo"] = monte_carlo(pool, args.draws)
