@@ -35,9 +35,13 @@ def test_figures_match_a_hand_calculation():
 
     # XM2 source junction in the second condition at 1 ns: VDD 1.98 V over B 0.4 V
     assert report.devices["XM2"]["junction_source"] == pytest.approx(1.98 - 0.4)
+
+    # least reverse voltage: XM1 drain A at 0.1 V over VSS, second condition at 1 ns
+    assert report.devices["XM1"]["junction_forward"] == pytest.approx(-0.1)
     assert report.figures() == pytest.approx({
         "worst_vgs_v": 1.6, "worst_vgd_v": 1.6, "worst_vds_v": 1.4,
-        "worst_vgb_off_v": 0.0, "worst_junction_v": 1.6, "over_limit": 0})
+        "worst_vgb_off_v": 0.0, "worst_junction_v": 1.6, "worst_forward_v": -0.1,
+        "over_limit": 0})
 
 
 def test_pair_just_past_the_limit_fails(case):
@@ -75,12 +79,25 @@ def test_gate_to_bulk_counts_only_while_off(case):
                ("1.200000000000000e+00", "2.200000000000000e+00"))
     report = run(off)
     assert report.devices["XM1"]["vgb_off"] == pytest.approx(2.0)
-    assert report.over == [("XM1", "vgb_off", pytest.approx(2.0), 1.98)]
+
+    # MID at 2.2 V also puts the drain of XM2 0.4 V past its n-well at VDD
+    assert report.over == [("XM1", "vgb_off", pytest.approx(2.0), 1.98),
+                           ("XM2", "junction_forward", pytest.approx(0.4), 0.0)]
 
 
 def test_junction_past_its_own_limit():
     report = run(CASES / "voltage_case.raw", junction_limit=1.59)
     assert sorted(item[:2] for item in report.over) == [("XM2", "junction_drain")]
+
+
+@pytest.mark.parametrize("drain, over", [("-1.000000000000000e-03", 1),
+                                         ("1.000000000000000e-03", 0)])
+def test_forward_junction_around_zero(case, drain, over):
+    # A of the second condition at 1 ns, the drain of XM1 over VSS
+    point = "\t1.000000000000000e-01\n\t4.000000000000000e-01"
+    report = run(case("voltage_case.raw", (point, point.replace("1.000000000000000e-01", drain))))
+    assert report.devices["XM1"]["junction_forward"] == pytest.approx(-float(drain))
+    assert report.over_limit == over
 
 
 def test_ports_from_the_testbench(tmp_path):
@@ -151,7 +168,7 @@ def test_command_prints_each_worst_once():
     assert result.returncode == 0, result.stdout + result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     for name in ["worst_vgs_v", "worst_vgd_v", "worst_vds_v", "worst_vgb_off_v",
-                 "worst_junction_v", "over_limit"]:
+                 "worst_junction_v", "worst_forward_v", "over_limit"]:
         assert names.count(name) == 1
     assert "over_limit = 0" in result.stdout
 

@@ -33,7 +33,7 @@ C {lab_pin.sym} -280 -230 0 1 {name=l67 lab=PH1DD}
 C {lab_pin.sym} -320 -200 0 0 {name=l68 lab=PH1DB}
 C {lab_pin.sym} -280 -170 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} -280 -200 0 1 {name=l70 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MPC L=0.3 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MPC L=0.3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -370 0 1 {name=l9 lab=TOP}
 C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=GATE}
 C {lab_pin.sym} 320 -430 0 1 {name=l11 lab=VDD}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 620 -370 0 1 {name=l13 lab=PASS}
 C {lab_pin.sym} 580 -400 0 0 {name=l14 lab=GATE}
 C {lab_pin.sym} 620 -430 0 1 {name=l15 lab=TOP}
 C {lab_pin.sym} 620 -400 0 1 {name=l16 lab=TOP}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MPG L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MPG L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -370 0 1 {name=l17 lab=GATE}
 C {lab_pin.sym} 880 -400 0 0 {name=l18 lab=PASS}
 C {lab_pin.sym} 920 -430 0 1 {name=l19 lab=TOP}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=PASS}
 C {lab_pin.sym} 580 0 0 0 {name=l26 lab=GATE}
 C {lab_pin.sym} 620 30 0 1 {name=l27 lab=BOTTOM}
 C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNB L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l29 lab=BOTTOM}
 C {lab_pin.sym} 280 0 0 0 {name=l30 lab=PH1DB}
 C {lab_pin.sym} 320 30 0 1 {name=l31 lab=VSS}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=B3}
 C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=GATE}
 C {lab_pin.sym} 1220 230 0 1 {name=l59 lab=IN}
 C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CB model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 1 {name=l61 lab=TOP}
 C {lab_pin.sym} 300 -170 0 1 {name=l62 lab=BOTTOM}
 C {iopin.sym} -220 -460 0 0 {name=p1 lab=IN}

@@ -18,6 +18,10 @@ LIMIT = 1.98
 # name. The models break down at 11.7 V (nfet_01v8), 11.9 V (lvt) and 12.69 V.
 JUNCTION_LIMIT = 5.5
 
+# Every junction stays reverse-biased (Section 4.3 of the plan), so the
+# largest forward voltage of any junction may not pass 0 V.
+FORWARD_LIMIT = 0.0
+
 # A channel counts as off while the gate is less than this far past both
 # source and drain. It lies below the 100 nA W/L threshold of nfet_01v8,
 # nfet_01v8_lvt and pfet_01v8 at every corner from -40 to 125 C (lowest
@@ -34,10 +38,11 @@ IGNORED = ("cap_mim_m3_1", "res_high_po")
 # element letters that extraction adds as wiring parasitics
 PARASITICS = ("C", "R")
 
-FIGURES = ("vgs", "vgd", "vds", "vgb_off", "junction_drain", "junction_source")
+FIGURES = ("vgs", "vgd", "vds", "vgb_off", "junction_drain", "junction_source",
+           "junction_forward")
 WORST = {"vgs": "worst_vgs_v", "vgd": "worst_vgd_v", "vds": "worst_vds_v",
          "vgb_off": "worst_vgb_off_v", "junction_drain": "worst_junction_v",
-         "junction_source": "worst_junction_v"}
+         "junction_source": "worst_junction_v", "junction_forward": "worst_forward_v"}
 GROUND = ("0", "gnd")
 
 HEADERS = ("Title", "Date", "Command", "Plotname", "Flags", "No. Variables", "No. Points",
@@ -347,6 +352,7 @@ def measure(device, plots, off_below=OFF_BELOW):
             "vgb_off": np.abs(gate - bulk)[off],
             "junction_drain": sign * (drain - bulk),
             "junction_source": sign * (source - bulk),
+            "junction_forward": np.maximum(sign * (bulk - drain), sign * (bulk - source)),
         }
         for name, values in candidates.items():
             if values.size:
@@ -355,9 +361,15 @@ def measure(device, plots, off_below=OFF_BELOW):
 
 
 def check(raw_path, netlist_path, cell=None, prefix="xdut", limit=LIMIT,
-          junction_limit=JUNCTION_LIMIT, off_below=OFF_BELOW, bench=None):
-    """Worst terminal and junction voltages of a cell's devices in a simulation."""
-    plots = read_raw(raw_path)
+          junction_limit=JUNCTION_LIMIT, off_below=OFF_BELOW, bench=None,
+          forward_limit=FORWARD_LIMIT, plots=None):
+    """Worst terminal and junction voltages of a cell's devices in a simulation.
+
+    Plots already read from the raw file may be passed in, so that one file
+    serves several instances.
+    """
+    if plots is None:
+        plots = read_raw(raw_path)
     cell, devices = read_netlist(netlist_path, cell, prefix, bench)
 
     report = Report(cell)
@@ -369,7 +381,8 @@ def check(raw_path, netlist_path, cell=None, prefix="xdut", limit=LIMIT,
                 continue
             worst = WORST[name]
             report.worst[worst] = max(report.worst.get(worst, -np.inf), value)
-            bound = junction_limit if name.startswith("junction") else limit
+            bound = {"junction_drain": junction_limit, "junction_source": junction_limit,
+                     "junction_forward": forward_limit}.get(name, limit)
             if value > bound:
                 report.over.append((device.name, name, value, bound))
     missing = [worst for worst in dict.fromkeys(WORST.values()) if worst not in report.worst]
@@ -410,11 +423,12 @@ def main(argv=None):
     parser.add_argument("--bench", help="testbench netlist, for the nets on the cell's ports")
     parser.add_argument("--limit", type=float, default=LIMIT)
     parser.add_argument("--junction-limit", type=float, default=JUNCTION_LIMIT)
+    parser.add_argument("--forward-limit", type=float, default=FORWARD_LIMIT)
     parser.add_argument("--off-below", type=float, default=OFF_BELOW)
     args = parser.parse_args(argv)
     try:
         report = check(args.raw, args.netlist, args.cell, args.prefix, args.limit,
-                       args.junction_limit, args.off_below, args.bench)
+                       args.junction_limit, args.off_below, args.bench, args.forward_limit)
     except (VoltageError, OSError) as error:
         print(f"FAIL {error}")
         return 2

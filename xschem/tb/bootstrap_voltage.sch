@@ -125,7 +125,14 @@ C {code_shown.sym} -400 1400 0 0 {name=params only_toplevel=false place=header v
 .ic v(high_p0)=\{vrefp\} v(high_p1)=\{vrefp\} v(high_p2)=\{vrefp\} v(high_p3)=\{vrefp\}
 .ic v(high_n0)=\{vrefn\} v(high_n1)=\{vrefn\} v(high_n2)=\{vrefn\} v(high_n3)=\{vrefn\}
 .ic v(low_p0)=\{vrefp\} v(low_p1)=\{vrefp\} v(low_p2)=\{vrefp\} v(low_p3)=\{vrefp\}
-.ic v(low_n0)=\{vrefn\} v(low_n1)=\{vrefn\} v(low_n2)=\{vrefn\} v(low_n3)=\{vrefn\}"}
+.ic v(low_n0)=\{vrefn\} v(low_n1)=\{vrefn\} v(low_n2)=\{vrefn\} v(low_n3)=\{vrefn\}
+
+* two inverters alone on the same clock: how far any CMOS stage swings past
+* its rails at VDD = 1.98 V
+XMPA inv_a ph1d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XMNA inv_a ph1d 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPB inv_b inv_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XMNB inv_b inv_a 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1"}
 C {code_shown.sym} 400 1400 0 0 {name=control only_toplevel=false value=".control
   set numdgt = 12
   tran 0.1n $&stop 0 0.1n
@@ -138,6 +145,17 @@ C {code_shown.sym} 400 1400 0 0 {name=control only_toplevel=false value=".contro
   meas tran gate_high_n_v max v(xhigh_n.gate)
   meas tran gate_low_p_v max v(xlow_p.gate)
   meas tran gate_low_n_v max v(xlow_n.gate)
-  let gate_max_v = max(max(gate_high_p_v, gate_high_n_v), max(gate_low_p_v, gate_low_n_v))
-  print gate_max_v
+  print gate_high_p_v
+  print gate_high_n_v
+  print gate_low_p_v
+  print gate_low_n_v
+
+  * largest Vds of the lone inverters
+  meas tran inverter_a_low min v(inv_a)
+  meas tran inverter_a_high max v(inv_a)
+  meas tran inverter_b_low min v(inv_b)
+  meas tran inverter_b_high max v(inv_b)
+  let supply = vecmax(v(vdd))
+  let inverter_vds_v = max(max(supply - inverter_a_low, inverter_a_high), max(supply - inverter_b_low, inverter_b_high))
+  print inverter_vds_v
 .endc"}
