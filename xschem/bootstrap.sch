@@ -23,6 +23,16 @@ C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=PH1DB}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=PH1D}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MPJ L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -370 0 1 {name=l63 lab=PH1DD}
+C {lab_pin.sym} -320 -400 0 0 {name=l64 lab=PH1DB}
+C {lab_pin.sym} -280 -430 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} -280 -400 0 1 {name=l66 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -200 0 0 {name=MNJ L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -230 0 1 {name=l67 lab=PH1DD}
+C {lab_pin.sym} -320 -200 0 0 {name=l68 lab=PH1DB}
+C {lab_pin.sym} -280 -170 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} -280 -200 0 1 {name=l70 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MPC L=0.3 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -370 0 1 {name=l9 lab=TOP}
 C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=GATE}
@@ -33,14 +43,14 @@ C {lab_pin.sym} 620 -370 0 1 {name=l13 lab=PASS}
 C {lab_pin.sym} 580 -400 0 0 {name=l14 lab=GATE}
 C {lab_pin.sym} 620 -430 0 1 {name=l15 lab=TOP}
 C {lab_pin.sym} 620 -400 0 1 {name=l16 lab=TOP}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MPG L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MPG L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -370 0 1 {name=l17 lab=GATE}
 C {lab_pin.sym} 880 -400 0 0 {name=l18 lab=PASS}
 C {lab_pin.sym} 920 -430 0 1 {name=l19 lab=TOP}
 C {lab_pin.sym} 920 -400 0 1 {name=l20 lab=TOP}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MNX L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l21 lab=PASS}
-C {lab_pin.sym} 580 -200 0 0 {name=l22 lab=PH1D}
+C {lab_pin.sym} 580 -200 0 0 {name=l22 lab=PH1DD}
 C {lab_pin.sym} 620 -170 0 1 {name=l23 lab=BOTTOM}
 C {lab_pin.sym} 620 -200 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNH L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -53,7 +63,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l29 lab=BOTTOM}
 C {lab_pin.sym} 280 0 0 0 {name=l30 lab=PH1DB}
 C {lab_pin.sym} 320 30 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 0 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNT L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNT L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l33 lab=BOTTOM}
 C {lab_pin.sym} 280 200 0 0 {name=l34 lab=GATE}
 C {lab_pin.sym} 320 230 0 1 {name=l35 lab=IN}
