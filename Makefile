@@ -30,7 +30,7 @@ $(error no block list: layoutkit.blocks cannot be imported with $(PYTHON))
 endif
 BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac pair_mc mirror_dc res_dc tg_ron bootstrap_sample bootstrap_voltage
 # cells drawn so far only as schematics, signed off on their netlists
-UNDRAWN  := bootstrap
+UNDRAWN  :=
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice) $(UNDRAWN:%=$(NETLISTS)/%.spice)
 BENCH_FILES   := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
@@ -72,13 +72,14 @@ layouts: $(NETLIST_FILES)
 # every matched pair of device groups must share one centroid on the GDS
 # (the check reads transistor gates, so the MIM arrays and resistor strings
 # are left out, and their primitives refuse a pattern that is not
-# common-centroid)
-GATED := $(filter-out mim_% res_% dac_array,$(CELLS) $(BLOCKS))
+# common-centroid; the bootstrap matches no devices)
+GATED := $(filter-out mim_% res_% dac_array bootstrap,$(CELLS) $(BLOCKS))
 centroids: layouts
 	$(PYTHON) -m layoutkit.checks.centroid $(GATED:%=$(LAYOUTS)/%.gds)
 
 # datasheet pictures, committed with this rule as their generator
-PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 res_ref tg_ref ota dac_array
+PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 res_ref tg_ref ota dac_array \
+              bootstrap
 SCHEMATICS := ota_core ota_bias
 pictures: layouts
 	$(PYTHON) -m layoutkit.render doc/figures $(PICTURES:%=$(LAYOUTS)/%.gds)

@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import CASES, written
-from layoutkit import tech
+from layoutkit import netlist, tech
 from layoutkit.cell import Cell
 from layoutkit.checks import centroid
 from layoutkit.primitives import mirror, pair, rows
@@ -329,13 +329,13 @@ def test_moved_shifts_every_field():
                    left=0.0, right=5.0, bottom=-1.66, top=2.16,
                    placed=[(unit, kdb.DBox(1, 0, 2, 1), [kdb.DBox(1, 0, 1.2, 1)],
                             [kdb.DBox(1.3, 1.2, 1.6, 1.5)])],
-                   taps=[(0.0, 0.41), (4.59, 5.0)], well=kdb.DBox(-0.18, -0.18, 5.18, 1.18),
-                   ends={"S": 2.5, "X": 1.7, "G": 1.9})
+                   taps=[(0.0, 0.41), (4.59, 5.0)], shields=[2.5, 3.0], starts={2.5: 1.2},
+                   well=kdb.DBox(-0.18, -0.18, 5.18, 1.18), ends={"S": 2.5, "X": 1.7, "G": 1.9})
     shifted = rows.moved(row, 1.0, -2.0)
 
     names = {f.name for f in dataclasses.fields(rows.Row)}
     assert names == {"units", "bulk", "model", "sd_tracks", "gate_tracks", "left", "right",
-                     "bottom", "top", "placed", "taps", "well", "ends"}
+                     "bottom", "top", "placed", "taps", "shields", "starts", "well", "ends"}
     assert (shifted.units, shifted.bulk, shifted.model) == ([unit], "VSS", "nfet_01v8")
     assert shifted.sd_tracks == {"S": -3.0, "X": -3.5} and shifted.gate_tracks == {"G": 0.0}
     assert (shifted.left, shifted.right, shifted.bottom, shifted.top) == (1.0, 6.0, -3.66, 0.16)
@@ -343,6 +343,7 @@ def test_moved_shifts_every_field():
     assert diff == kdb.DBox(2, -2, 3, -1) and stripes == [kdb.DBox(2, -2, 2.2, -1)]
     assert pads == [kdb.DBox(2.3, -0.8, 2.6, -0.5)]
     assert shifted.taps == [(1.0, 1.41), (5.59, 6.0)]
+    assert shifted.shields == [0.5, 1.0] and shifted.starts == {0.5: 2.2}
     assert shifted.well == kdb.DBox(0.82, -2.18, 6.18, -0.82)
     assert shifted.ends == {"S": 3.5, "X": 2.7, "G": 2.9}
     # the original is left as it was
@@ -408,3 +409,63 @@ def test_strap_spans_only_its_own_tracks(build):
     found = (layout.region("met3") & kdb.Region(strap.to_itype(tech.DBU))).bbox().to_dtype(tech.DBU)
     assert found.bottom == pytest.approx(tech.snap(low))
     assert found.top == pytest.approx(tech.snap(high))
+
+
+# ---- Shielded tracks ----------------------------------------------------------
+
+@pytest.mark.parametrize("nets, shielded, slots", [
+    (["A", "G", "B"], {"G"}, ["A", "B", None, "G", None]),
+    (["G"], {"G"}, [None, "G", None]),
+    (["G", "A", "H"], {"G", "H"}, ["A", None, "G", None, "H", None]),
+    (["A", "B"], {"G"}, ["A", "B"]),
+])
+def test_shielded_nets_take_the_outer_tracks(nets, shielded, slots):
+    assert rows.track_slots(nets, shielded) == slots
+
+
+def lone_units():
+    # single fingers at the shortest length, one gate net on a drain and a gate
+    return [rows.Unit("A", "nfet_01v8", 0.42, 0.15, 1, "C", "S", "X"),
+            rows.Unit("A", "nfet_01v8", 1.0, 0.15, 1, "X", "S", "Y"),
+            rows.Unit("A", "nfet_01v8", 0.42, 0.15, 1, "C", "Y", "X")]
+
+
+def test_shielded_track_runs_from_its_first_via(build):
+    layout = Cell("shielded")
+    row = rows.place_row(layout, lone_units(), "VSS", shielded={"X"})
+    sd, gate = row.sd_tracks["X"], row.gate_tracks["X"]
+    assert sd == min(row.sd_tracks.values()) and gate == max(row.gate_tracks.values())
+    assert sorted(row.shields) == pytest.approx(sorted(
+        [sd - rows.TRACK_PITCH, sd + rows.TRACK_PITCH, gate - rows.TRACK_PITCH,
+         gate + rows.TRACK_PITCH]))
+
+    # the drain track starts at the first unit's drain, the gate track at the
+    # middle unit's pad, and both shield lines reach past them
+    (_, _, first, _), (_, _, _, pads), _ = row.placed
+    assert row.starts[sd] == pytest.approx(first[1].left)
+    assert row.starts[gate] == pytest.approx(tech.snap(pads[0].center().x) - rows.VIA_HALF)
+    met2 = layout.region("met2")
+    for y in (sd, gate):
+        start = row.starts[y]
+        before = kdb.DBox(start - 0.1, y - 0.01, start - 0.05, y + 0.01)
+        assert (met2 & kdb.Region(before.to_itype(tech.DBU))).is_empty()
+        for shield in (y - rows.TRACK_PITCH, y + rows.TRACK_PITCH):
+            line = kdb.DBox(start, shield - 0.01, row.right, shield + 0.01)
+            assert (kdb.Region(line.to_itype(tech.DBU)) - met2).is_empty()
+
+
+def test_single_finger_strap_encloses_its_contact(build):
+    layout = Cell("single")
+    rows.place_row(layout, lone_units(), "VSS")
+    contacts = poly_contacts(layout)
+    assert contacts.count() == 3
+    assert (contacts.sized(50) - layout.region("poly")).is_empty()
+
+
+def test_odd_fingers_only_for_a_lone_unit(build, case):
+    path = case("row_case.spice", ("XMS DS GS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2",
+                                   "XMS DS GS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1"))
+    _, _, devices = netlist.read(path, "row_case")
+    with pytest.raises(LayoutError, match="finger count 1 is odd"):
+        rows.check_device(devices["MS"], "MS")
+    assert rows.check_device(devices["MS"], "MS", matched=False) == ("nfet_01v8", 4.0)

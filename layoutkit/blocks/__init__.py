@@ -6,4 +6,5 @@
 BLOCKS = {
     "ota":       "layoutkit.blocks.ota",
     "dac_array": "layoutkit.blocks.dac_array",
+    "bootstrap": "layoutkit.blocks.bootstrap",
 }

@@ -227,6 +227,24 @@ def pitch(shapes, tracks):
     return Pitch(x, y, (left, right), (bottom, top), line4, row4)
 
 
+# ---- Lone capacitor ---------------------------------------------------------
+
+def check_lone(device, name, kit=tech.KIT):
+    """One capacitor outside an array, checked as a unit is."""
+    tech.require_kit(kit)
+    _check_unit(device, name, None)
+    if device.m != 1:
+        raise LayoutError(f"{name} has {device.m} units, a lone capacitor is drawn with one")
+
+
+def lone(cell, device, name, kit=tech.KIT):
+    """Generated cell and shapes of one capacitor outside an array. Returns
+    the child cell, not yet placed."""
+    check_lone(device, name, kit)
+    child = cell.read_cell(magic.capacitor(MODEL, device.w, device.l))
+    return child, unit_shapes(cell, child)
+
+
 # ---- Drawing ----------------------------------------------------------------
 
 def draw(netlist_path, cell, groups, pattern, dummy="CD", kit=tech.KIT):

@@ -53,18 +53,22 @@ class Row:
     top: float = 0.0
     placed: list = field(default_factory=list)
     taps: list = field(default_factory=list)
+    shields: list = field(default_factory=list)
+    starts: dict = field(default_factory=dict)
     well: kdb.DBox = None
     ends: dict = field(default_factory=dict)
 
 
 # ---- Checks -----------------------------------------------------------------
 
-def check_device(device, name):
+def check_device(device, name, matched=True):
+    """A device's model and sizes. A lone unit, matched to nothing, may have an
+    odd finger count, because no pattern needs a source at both of its ends."""
     model = tech.model_name(device.model)
     rules = tech.MOS[model]
     if device.nf < 1:
         raise LayoutError(f"{name}: finger count {device.nf} must be at least 1")
-    if device.nf % 2:
+    if matched and device.nf % 2:
         raise LayoutError(f"{name}: finger count {device.nf} is odd, and the row pattern "
                           "needs a source at both ends of every unit")
     finger = round(device.w / device.nf, 6)
@@ -171,8 +175,10 @@ def _gate_strap(cell, device, diff, model):
     npc = half + tech.NPC_LICON_ENCLOSURE
     li = half + tech.LI_LICON_ENCLOSURE
     metal_x, metal_y = tech.MET1_MCON_ENCLOSURE
-    # the strap reaches down to the finger ends, which stop short of it on PMOS
-    box("poly", fingers.left, min(y - poly, fingers.top), fingers.right, y + poly)
+    # the strap reaches down to the finger ends, which stop short of it on PMOS,
+    # and encloses its contact over a single finger too
+    box("poly", min(fingers.left, x - poly), min(y - poly, fingers.top),
+        max(fingers.right, x + poly), y + poly)
     box("licon", x - half, y - half, x + half, y + half)
     box("npc", x - npc, y - npc, x + npc, y + npc)
     box("li", x - li, y - half, x + li, y + half)
@@ -315,9 +321,24 @@ def source_drain_nets(units, bulk):
     return nets
 
 
-def draw_row(cell, units, bulk, y, x=0.0):
+def track_slots(nets, shielded=()):
+    """Track order from the diffusion outwards, None for a shield line. Each
+    shielded net takes an outermost track between two shield lines, so no
+    other net's tie runs under it."""
+    slots = [net for net in nets if net not in shielded]
+    for net in nets:
+        if net in shielded:
+            if not slots or slots[-1] is not None:
+                slots.append(None)
+            slots += [net, None]
+    return slots
+
+
+def draw_row(cell, units, bulk, y, x=0.0, shielded=()):
     """Units left to right with each diffusion centred on y, between tap columns
-    whose first one starts at x."""
+    whose first one starts at x. A shielded net's track runs from its first
+    via only, and its shield lines run from there to the row's right end on
+    metal2, left for the caller to tie."""
     model = units[0].model
     if any(u.model != model for u in units):
         raise LayoutError("one row holds one device model")
@@ -414,10 +435,18 @@ def draw_row(cell, units, bulk, y, x=0.0):
     for unit in units:
         if unit.gate not in gate_nets:
             gate_nets.append(unit.gate)
-    for index, net in enumerate(sd_nets):
-        row.sd_tracks[net] = tech.snap(bottom - TRACK_OFFSET - index * TRACK_PITCH)
-    for index, net in enumerate(gate_nets):
-        row.gate_tracks[net] = tech.snap(pad_top + TRACK_OFFSET + index * TRACK_PITCH)
+    for index, net in enumerate(track_slots(sd_nets, shielded)):
+        track_y = tech.snap(bottom - TRACK_OFFSET - index * TRACK_PITCH)
+        if net is None:
+            row.shields.append(track_y)
+        else:
+            row.sd_tracks[net] = track_y
+    for index, net in enumerate(track_slots(gate_nets, shielded)):
+        track_y = tech.snap(pad_top + TRACK_OFFSET + index * TRACK_PITCH)
+        if net is None:
+            row.shields.append(track_y)
+        else:
+            row.gate_tracks[net] = track_y
 
     row.left = tech.snap(tap_left[0])
     row.right = tech.snap(tap_right[1])
@@ -425,18 +454,30 @@ def draw_row(cell, units, bulk, y, x=0.0):
 
     # Each track runs from the row's left end, where its feed leaves, to its
     # last via only, which keeps the wiring capacitance of every net down.
-    reach = {}
+    # A shielded track is fed by the caller from the right, so it starts at
+    # its own first via.
+    reach, first = {}, {}
     for unit, _, stripes, pads in placed:
         for index, stripe in enumerate(stripes):
             net = unit.source if index % 2 == 0 else unit.drain
             reach[net] = max(reach.get(net, row.left), stripe.right)
+            first.setdefault(("sd", net), stripe.left)
         for pad in pads:
-            reach[unit.gate] = max(reach.get(unit.gate, row.left),
-                                   tech.snap(pad.center().x) + VIA_HALF)
+            pad_x = tech.snap(pad.center().x)
+            reach[unit.gate] = max(reach.get(unit.gate, row.left), pad_x + VIA_HALF)
+            first.setdefault(("gate", unit.gate), pad_x - VIA_HALF)
     reach[bulk] = row.right
-    for net, track_y in list(row.sd_tracks.items()) + list(row.gate_tracks.items()):
-        row.ends[net] = tech.snap(max(reach[net], row.left + 2 * VIA_HALF))
-        route.hwire(cell, "met2", track_y, row.left, row.ends[net], TRACK_WIDTH)
+    for side, tracks in (("sd", row.sd_tracks), ("gate", row.gate_tracks)):
+        for net, track_y in tracks.items():
+            row.ends[net] = tech.snap(max(reach[net], row.left + 2 * VIA_HALF))
+            start = row.left
+            if net in shielded:
+                start = row.starts[track_y] = tech.snap(first[(side, net)])
+            route.hwire(cell, "met2", track_y, start, row.ends[net], TRACK_WIDTH)
+    if row.shields:
+        start = tech.snap(min(row.starts.values()) - TRACK_PITCH)
+        for track_y in row.shields:
+            route.hwire(cell, "met2", track_y, start, row.right, TRACK_WIDTH)
 
     # stripes down to their tracks, gate pads up to theirs
     for unit, _, stripes, pads in placed:
@@ -450,8 +491,8 @@ def draw_row(cell, units, bulk, y, x=0.0):
     for x1, x2 in taps:
         tie(cell, x1, x2, bottom, row.sd_tracks[bulk])
 
-    row.bottom = tech.snap(min(row.sd_tracks.values()) - half)
-    row.top = tech.snap(max(row.gate_tracks.values()) + half)
+    row.bottom = tech.snap(min([*row.sd_tracks.values(), *row.shields]) - half)
+    row.top = tech.snap(max([*row.gate_tracks.values(), *row.shields]) + half)
     if well:
         box = kdb.DBox(tech.snap(tap_left[0] - tech.NWELL_ENCLOSE_NTAP),
                        tech.snap(well_bottom),
@@ -487,13 +528,13 @@ def _merge_well(cell, layer, box, net):
     return box
 
 
-def place_row(cell, units, bulk, x=0.0, y=0.0):
+def place_row(cell, units, bulk, x=0.0, y=0.0, shielded=()):
     """A row whose first tap column starts at x and whose lowest track edge is at y."""
     height = max(unit_cell(cell, unit)[1].height() for unit in units)
-    tracks = len(source_drain_nets(units, bulk))
+    tracks = len(track_slots(source_drain_nets(units, bulk), shielded))
     centre = tech.snap(y + height / 2 + TRACK_OFFSET + (tracks - 1) * TRACK_PITCH
                        + TRACK_WIDTH / 2)
-    return draw_row(cell, units, bulk, centre, x)
+    return draw_row(cell, units, bulk, centre, x, shielded)
 
 
 def moved(row, dx, dy):
@@ -516,6 +557,8 @@ def moved(row, dx, dy):
                    left=shift_x(row.left), right=shift_x(row.right),
                    bottom=shift_y(row.bottom), top=shift_y(row.top), placed=placed,
                    taps=[(shift_x(x1), shift_x(x2)) for x1, x2 in row.taps],
+                   shields=[shift_y(y) for y in row.shields],
+                   starts={shift_y(y): shift_x(x) for y, x in row.starts.items()},
                    well=row.well.moved(dx, dy) if row.well is not None else None,
                    ends={net: shift_x(x) for net, x in row.ends.items()})
 
@@ -559,7 +602,7 @@ def connect(cell, rows, ports, left=None):
         spans[net] = (low, high)
         route.vwire(cell, "met3", column, low, high, STRAP_WIDTH)
         for row, y in tracks[net]:
-            route.hwire(cell, "met2", y, column - 0.2, row.left, TRACK_WIDTH)
+            route.hwire(cell, "met2", y, column - 0.2, row.starts.get(y, row.left), TRACK_WIDTH)
             route.via(cell, "met2", column, y)
 
     for net in ports:
