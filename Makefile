@@ -80,7 +80,7 @@ centroids: layouts
 # datasheet pictures, committed with this rule as their generator
 PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 res_ref tg_ref ota dac_array \
               bootstrap
-SCHEMATICS := ota_core ota_bias
+SCHEMATICS := ota_core ota_bias bootstrap
 pictures: layouts
 	$(PYTHON) -m layoutkit.render doc/figures $(PICTURES:%=$(LAYOUTS)/%.gds)
 	@mkdir -p $(XHOME)/.xschem

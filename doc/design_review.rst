@@ -12,9 +12,9 @@ findings are given in *Design review of the first-integrator plan*, one
 section for each ID, and every fix has been folded into the section of the
 plan that it changes. No requirement was eased. This document keeps, for each
 finding, the failing case, its severity, the fix and the test or run that
-covers it. Of the integrator, the OTA with its bias cell and the DAC array
-are built so far, and the entries for the other blocks are marked "Not built
-yet".
+covers it. Of the integrator, the OTA with its bias cell, the DAC array and
+the bootstrap are built so far, and the entries for the other blocks are
+marked "Not built yet".
 
 1 Findings of the design review
 ===============================
@@ -62,8 +62,15 @@ The eleven findings of the design review are listed in the following table.
      - high
      - The rule is stated per terminal pair, with gate to bulk held only
        while the channel is off, and is applied at VDD = 1.98 V.
-     - Not built yet. The device voltage row of the settle bench at
-       VDD = 1.98 V (bootstrap).
+     - The ``bootstrap_voltage`` bench runs the extracted bootstrap at
+       VDD = 1.98 V at every corner and reads it with the device voltage
+       check (``layoutkit/checks/voltages.py``, tested in
+       ``tests/test_voltages.py``). Its rows hold gate to bulk while off
+       (met, 1.509 V at worst) and junctions to 5.5 V (met, 2.871 V), and
+       Vgs, Vgd and Vds to 1.98 V and every junction to 0 V forward, which
+       are missed by 2.030 V and 0.368 V at worst and stand in
+       ``signoff/pending`` (the integrator's datasheet, Section 4.6). The
+       settle bench's row waits for the integrator.
    * - DR-04
      - Continuous-time CMFB fails at the swing ends
      - With 0.3 V of swing on each output, one NMOS sensing gate sits at
@@ -218,8 +225,11 @@ They are listed in the following table.
      - A row at every corner compares the charge sampled in a 250 ns PH1
        with that of a long PH1, at both input range ends and from both
        previous references.
-     - Not built yet. The sampled-charge row at every corner (bootstrap
-       and integrator).
+     - The row ``bootstrap_sampled_charge`` on the extracted bootstrap at
+       every corner, with ``bootstrap_sample_resolution`` for the bench's
+       own resolution: 0 uV at every corner. The extracted cell with the
+       earlier sizes, whose gate never boosted, read 140.4 uV. The
+       integrator's row is not built yet.
    * - SR-03
      - Planned output swing does not fit at 1.62 V
      - At the ss, low-resistor, 125 C crossing the plan (Section 5.3) gives
@@ -245,8 +255,11 @@ They are listed in the following table.
      - medium
      - The check also runs at both input range ends, with units coming from
        VREFP and from VREFN before the input switches turn on.
-     - Not built yet. The device voltage row at both ends of the input range
-       (bootstrap).
+     - The ``bootstrap_voltage`` bench runs both ends of the input range,
+       with units from VREFP and from VREFN, at VDD = 1.98 V, and its rows
+       take the worst of the four cases. The boosted gate reaches 2.871 V at
+       the high end (ss_hot). The settle bench of the integrator is not
+       built yet.
 
 3 Findings of the converter review
 ==================================
@@ -313,7 +326,12 @@ listed in the following table.
      - A PH2D phase opens the top-plate switch first, the boosted gate
        lines are shielded from XP and XN, and a charge bench on the
        extracted integrator holds the residual below a quarter of the bound.
-     - Not built yet. The charge bench and its residual row (integrator).
+     - Inside the bootstrap, GATE runs between grounded lines over a
+       grounded plane, and its extracted coupling to every net is read by
+       the ``bootstrap_coupling`` bench (29 aF to each bottom-plate port, no
+       port meets a top-plate net). The coupling to XP and XN, the PH2D
+       phase and the charge bench with its residual row wait for the
+       integrator.
    * - DR-15
      - Calibration was ruled out because of the fault, not on merit
      - Decimator-weighted selection reached 0.57 at the sigma limit against

@@ -11,9 +11,9 @@ with bottom-plate sampling, a bootstrapped input switch and a 5-level
 unit-capacitor DAC, clocked at 2 MHz in two non-overlapping phases. It is
 built from the layoutkit primitives, and each of its blocks is signed off on
 its own as a cell of ``signoff/integrator.toml`` before the integrator is
-signed off whole. Of its blocks, the OTA with its bias cell and the DAC array
-are built so far. The CMFB, the bootstrap and the integrator top are listed
-in ``signoff/pending``.
+signed off whole. Of its blocks, the OTA with its bias cell, the DAC array
+and the bootstrap are built so far. The CMFB and the integrator top are
+listed in ``signoff/pending``.
 
 The figures below were measured on the extracted netlist of each cell. The
 sign-off corners are listed in the following table, together with the
@@ -1191,15 +1191,28 @@ Each half has one bootstrap circuit, after the bootstrapped switch of Design
 Techniques for Low Power ADCs, Section 4.3, which drives the gates of that
 half's four NMOS input switches (``xschem/bootstrap.sch``). While PH1D is low,
 the boost capacitor CB is charged to VDD by MPC and MNB, and the boosted gate
-GATE is pulled to VSS through MNP and MND. While PH1D is high, MNX pulls the
-gate of MPG low, MPG places CB between GATE and the node BOTTOM, and MNT
-connects BOTTOM to the input, so GATE is held near IN + VDD. MNH then holds
-the gate of MPG at BOTTOM. MNP, whose gate is at VDD, keeps the boosted gate
-voltage away from MND. The PMOS devices MPC, MPX and MPG sit in an n-well of
-their own, tied to the top of CB (TOP), so their junctions stay reverse-biased
-when TOP rises above VDD. An inverter in the cell makes PH1DB. Only the
-schematic exists. The layout, with its shield of GATE from XP and XN, is not
-drawn yet.
+GATE is held at VSS through MNP and MND. When PH1D rises, the inverter MPI and
+MNI turns MNB and MND off, and one inverter later, through MPJ and MNJ, MNX
+pulls the gate of MPG (PASS) down to BOTTOM. MPG then places CB between GATE
+and BOTTOM, and MNT connects BOTTOM to the input, so GATE is held near
+IN + VDD. MNH holds PASS at BOTTOM while GATE is high, and MPX pulls PASS up
+to TOP, turning MPG off, once GATE is low. MNP, whose gate is at VDD, keeps the
+boosted gate voltage away from MND. The PMOS devices MPC, MPX and MPG sit in an
+n-well of their own, tied to the top of CB (TOP), so their junctions stay
+reverse-biased while TOP is above VDD.
+
+The second inverter exists so that MND is off before MNX turns MPG on. In the
+first schematic MNX took PH1D itself, and MND still held GATE at VSS while MPG
+opened, which pulled TOP down and BOTTOM to -0.38 V. The sizes were then set
+on the extracted cell at VDD = 1.98 V (Section 4.6). MNT is 2 um wide so that
+BOTTOM follows the input before GATE has drawn much of CB's charge, MPG is
+0.42/0.3 um so that GATE rises in about a nanosecond and the units follow it,
+MNB is 6 um wide so that BOTTOM falls quickly when PH1D falls, and CB is
+14 um by 14 um so that CB loses only a small part of its voltage to the gate
+node's load. The schematic is shown below.
+
+.. image:: figures/bootstrap.svg
+   :width: 100%
 
 4.1 Ports
 ---------
@@ -1217,6 +1230,8 @@ internal net and is probed as ``v(x1.gate)``.
    * - IN
      - input
      - one side of the differential input, 0.9 V plus and minus 0.315 V
+       (plus and minus 0.7 Vref differential, the range set by the model
+       study, Section 3.1)
    * - B0 to B3
      - inout
      - bottom plates of the four sampling units of the half
@@ -1231,7 +1246,7 @@ internal net and is probed as ``v(x1.gate)``.
 -----------
 
 The devices of the schematic are listed in the following table. Every
-transistor is a 1.8 V device.
+transistor is a 1.8 V device with one finger.
 
 .. list-table::
    :header-rows: 1
@@ -1247,19 +1262,19 @@ transistor is a 1.8 V device.
      - input switch of unit j, IN to Bj
    * - MNT
      - nfet_01v8
-     - 0.42/0.15
+     - 2/0.15
      - IN to BOTTOM while GATE is high
    * - MNB
      - nfet_01v8
-     - 1/0.15
+     - 6/0.15
      - BOTTOM to VSS while PH1D is low
    * - MPC
      - pfet_01v8
-     - 1/0.3
+     - 2/0.3
      - VDD to TOP while GATE is low
    * - MPG
      - pfet_01v8
-     - 1/0.15
+     - 0.42/0.3
      - TOP to GATE while PH1D is high
    * - MPX
      - pfet_01v8
@@ -1268,7 +1283,7 @@ transistor is a 1.8 V device.
    * - MNX, MNH
      - nfet_01v8
      - 0.42/0.15
-     - turn MPG on, by PH1D and then by GATE
+     - turn MPG on, by PH1DD and then by GATE
    * - MNP
      - nfet_01v8
      - 0.84/0.15
@@ -1281,45 +1296,146 @@ transistor is a 1.8 V device.
      - pfet_01v8, nfet_01v8
      - 0.84/0.15, 0.42/0.15
      - inverter, PH1D to PH1DB
+   * - MPJ, MNJ
+     - pfet_01v8, nfet_01v8
+     - 1.68/0.15, 0.84/0.15
+     - inverter, PH1DB to PH1DD
    * - CB
      - cap_mim_m3_1
-     - 8/8
+     - 14/14
      - boost capacitor, top plate on TOP
 
-4.3 Boosted gate by hand
-------------------------
+4.3 Layout
+----------
 
-CB is 2 fF/um2 x 8.15 um x 8.15 um = 132.8 fF. The gate node carries the
-channel and overlap capacitance of the four input switches (4 x 1.6 fF), of
-MNT, MNH and MPX (3 x 0.7 fF) and of MPC (3.0 fF), about 12 fF in all. The
-schematic netlist carries no junction areas, so the drains of MPG and MNP add
-nothing here, and the extracted netlist will add them. The boost is
-therefore VDD x 132.8/(132.8 + 12) = 0.917 VDD. The hand values and the
-simulated ones at the end of PH1 (tt, schematic, VDD = 1.98 V, from the
-voltage bench below) are listed in the following table.
+The layout is drawn by ``layoutkit/blocks/bootstrap.py`` from the library's
+device rows and MIM primitive, with every size read from the netlist. Four
+rows stand one above the other. From the bottom, they hold the input switches
+with MNT, the TOP n-well row with MPX, MPG and MPC, the NMOS row of the clock
+and discharge devices, and the VDD n-well row with MPI and MPJ. The outputs
+B0 to B3 and the input IN leave the switch row downwards on metal3 at the
+bottom edge, and PH1D and VDD enter at the top. In each of the three lower
+rows, the GATE track runs on metal2 between two grounded metal2 lines, with a
+grounded metal1 strip under it. The three tracks meet at one link on the
+right, a metal3 line between grounded metal3 lines over a grounded metal2
+plane. CB stands to the right of the link. The ties from single devices to
+the GATE tracks, up to about 4 um long on metal1, are not shielded. A p-tap
+ring on VSS closes around the whole cell.
+
+.. image:: figures/bootstrap.png
+   :width: 100%
+
+The cell measures 36.035 um by 39.660 um, 1429.1 um2, with an empty corner of
+about 10 um by 20 um above CB. It is clean in the kit's KLayout DRC deck and
+in Magic's full rules, and it matches its schematic in LVS (18 devices and 8
+ports). Its extraction keeps wire resistance (``parasitics = "rc"``), 313
+resistors and 109.6 fF of wiring. The ring check (``rings_bootstrap``, with the entry
+in ``layoutkit/checks/rings.toml``) finds the p-tap ring closed, on VSS and
+around the devices of the ports, with its inner edge 20.465 um from them on
+the side of CB, and the row ``bootstrap_rings`` holds the count of missing
+rings to 0. These results are from ``signoff run signoff/integrator.toml`` on
+2026-12-21.
+
+The extracted capacitance from GATE to each other net, read by the
+``bootstrap_coupling`` bench from the extracted netlist (the ``Cw`` elements
+between any piece of GATE and any piece of the other net, summed), is listed
+in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 20 50
 
-   * - Input
-     - By hand (V)
+   * - Net
+     - To GATE (aF)
+     - Remark
+   * - B0, B1, B2, B3
+     - 29.7, 29.6, 29.3, 28.6
+     - inside the switches, from drain to gate
+   * - IN
+     - 187.7
+     - port
+   * - PH1D
+     - 66.1
+     - port
+   * - VDD
+     - 199.0
+     - port
+   * - VSS
+     - 21815.2
+     - shield lines and planes
+   * - TOP, GUARD, PASS, BOTTOM
+     - 968.4, 699.0, 255.8, 225.0
+     - internal, at the unshielded ties
+   * - PH1DD, PH1DB
+     - 218.9, 106.0
+     - internal
+   * - all nets
+     - 24858.3
+     - total
+
+No port of the bootstrap meets a top-plate net. B0 to B3 meet the units'
+bottom plates, which the switches hold at the input while GATE is steady, and
+the GATE edge that ends PH1D comes after the top-plate switch has opened, when
+the charge on the top-plate net no longer depends on the bottom-plate
+voltage. The coupling that DR-14 bounds, from GATE to XP and XN, can therefore
+be read only on the integrator's layout, which is not drawn
+(``plan:design:boosted_gate_shield`` in ``signoff/pending``). The shield costs
+boost, because its 21.8 fF to VSS loads GATE (Section 4.4).
+
+4.4 Boosted gate by hand
+------------------------
+
+CB is 2 fF/um2 x 14.15 um x 14.15 um = 400.4 fF, and the extraction adds
+18.2 fF of wiring from TOP to BOTTOM beside it, 418.6 fF in all. The gate node
+carries 24.9 fF of extracted wiring, the channel and overlap capacitance of
+the four input switches (4 x 1.6 fF) and of MNT (3.2 fF), of MNH and MPX
+(2 x 0.7 fF) and of MPC (5.7 fF), and about 0.9 fF of drain junction of MPG
+and MNP, 42.4 fF in all. TOP carries 7.3 fF of wiring to nets other than
+BOTTOM and GATE. The load is thus Cp = 42.4 + 7.3 = 49.7 fF.
+
+The first-order value is IN + VDD x CB/(CB + Cp), with a boost of
+418.6/468.3 = 0.894. The charge-sharing value counts the load against VSS,
+where it sits: before PH1D rises, CB holds VDD, GATE is at VSS and TOP's load
+is at VDD, so GATE = (CB x (VDD + IN) + 7.3 fF x VDD)/(CB + Cp). The schematic
+netlist has no wiring and no junction areas, so its load is the 16.6 fF of
+the devices alone. The hand values and the simulated ones, the highest GATE
+of the ``bootstrap_voltage`` testbench at VDD = 1.98 V, tt, on 2026-12-21, are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Input, netlist
+     - First order (V)
+     - Charge sharing (V)
      - Simulated (V)
      - Simulated boost
-   * - 1.215 V, units from VREFP
-     - 3.031
-     - 2.972
-     - 0.887 VDD
-   * - 0.585 V, units from VREFN
-     - 2.401
-     - 2.359
-     - 0.896 VDD
+   * - 1.215 V, schematic
+     - 3.116
+     - 3.068
+     - 3.088
+     - 0.946 VDD
+   * - 1.215 V, extracted
+     - 2.985
+     - 2.887
+     - 2.849
+     - 0.825 VDD
+   * - 0.585 V, extracted
+     - 2.355
+     - 2.324
+     - 2.268
+     - 0.850 VDD
 
-The simulation gives about 3 % less boost than the hand value. Part of the
-charge of CB goes into MNB and MND while PH1DB falls, and the gate of MPG
-and the overlap of the input switches load GATE beyond the channel estimate.
+The charge-sharing value holds the simulation within 1.3 % at the high end
+and 2.5 % at the low end. The first-order value is 3.5 % to 5 % high on the
+extracted cell, because the shield's capacitance to VSS divides IN as well as
+VDD. At the high end the switches see 1.63 V from gate to source, and at
+VDD = 1.62 V, ss and 125 C the extracted cell still boosts GATE to 2.28 V at
+the high end (a scratch run of the voltage testbench on 2026-12-21 with CB at
+10 um, where the boost is smaller).
 
-4.4 Sampled charge
+4.5 Sampled charge
 ------------------
 
 The ``bootstrap_sample`` testbench (``xschem/tb/bootstrap_sample.sch``) drives
@@ -1339,10 +1455,9 @@ can err by the same amount with the opposite sign. ``sample_resolution_uv``
 is the largest change, taken the same way, of the 5 us readings when the
 step is halved. The row ``bootstrap_sampled_charge`` holds the first to a
 quarter of the bound, 6 x 0.9 V/(100 x 99 x 98)/4 = 1.392 uV, and
-``bootstrap_sample_resolution`` holds the second to 0.139 uV. The figures,
-measured on the schematic netlist by ``signoff sim signoff/integrator.toml
-bootstrap_sample --schematic --corner CORNER`` on 2026-12-20, are listed in
-the following table. Each corner took 29 s on one core.
+``bootstrap_sample_resolution`` holds the second to 0.139 uV. The figures on
+the extracted cell, from ``signoff run signoff/integrator.toml`` on
+2026-12-21, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1364,101 +1479,147 @@ the following table. Each corner took 29 s on one core.
      - 0
      - 0
 
-Every unit reaches its input to the last digit of the simulator within
-250 ns, because each switch's time constant is below 0.2 ns. The rows
-therefore catch a switch that stays off or boosts too little, not a slow
-one of this size. Both rows wait in ``signoff/pending`` for the layout and
-its extracted netlist, which are not done.
+Every unit reaches its input to the last digit that the bench prints within
+250 ns, because each switch's time constant is below 0.2 ns. With CB at
+10 um the same run read 0.2 uV at ss_lowrc_125. The rows therefore catch a
+switch that stays off or boosts too little, not a slow one of this size: with
+the sizes of the second schematic (MPG 0.42/0.5, MNB 1 um, CB 8 um) the
+extracted gate never rose above 0.33 V, and ``sample_err_uv`` read 140.4 uV.
+No planted fault of the bootstrap is in the fault list yet.
 
-4.5 Device voltages
+4.6 Device voltages
 -------------------
 
-The ``bootstrap_voltage`` testbench (``xschem/tb/bootstrap_voltage.sch``) runs
-four copies of the cell at VDD = 1.98 V for two PH1D cycles, at both range
-ends and from both references, and writes every node to the ngspice ascii
-file ``bootstrap_voltage.raw`` in its run folder for the device voltage
-check. The largest terminal voltages that a quick reading of that file gives
-on the schematic (``signoff sim signoff/integrator.toml bootstrap_voltage
---schematic --corner tt``, 8 s, on 2026-12-20) are listed in the following
-table. Gate-to-bulk is taken while the channel is off, here while both Vgs and
-Vgd are below 0.3 V (above -0.3 V for PMOS).
+The ``bootstrap_voltage`` command bench (``benches/bootstrap_voltage.py``)
+runs the ``bootstrap_voltage`` testbench (``xschem/tb/bootstrap_voltage.sch``)
+on the netlist under test, four copies of the cell at VDD = 1.98 V for two
+PH1D cycles, at both range ends and from both references, and reads every node
+from the ngspice ascii file with the device voltage check
+(``layoutkit/checks/voltages.py``). For each device it takes the largest
+Vgs, Vgd and Vds, the gate-to-bulk voltage while the channel is off (both Vgs
+and Vgd below 0.3 V, above -0.3 V for PMOS), and the largest reverse and
+forward voltage of each source and drain junction. The testbench also runs
+two inverters alone on the same clock, whose largest Vds it prints as
+``inverter_vds_v``. The figures on the extracted cell, from ``signoff run
+signoff/integrator.toml`` on 2026-12-21 (4 min 27 s for the whole run on six
+cores), are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 12 12 12 12 12 12 12
 
-   * - Device
+   * - Corner
      - Vgs (V)
      - Vgd (V)
      - Vds (V)
-     - Gate-to-bulk off (V)
-   * - MS0 to MS3
-     - 1.780
-     - 2.069
-     - 0.767
-     - 1.413
-   * - MNT
-     - 1.780
-     - 1.785
-     - 1.599
-     - 0.256
-   * - MNB
-     - 1.987
-     - 2.013
-     - 1.223
-     - 0.188
-   * - MPC
-     - 2.002
-     - 1.981
-     - 1.004
-     - 0.281
-   * - MPG
-     - 1.849
-     - 1.982
-     - 1.981
-     - 0.124
-   * - MPX
-     - 1.981
-     - 1.982
-     - 1.849
-     - 0.281
-   * - MNX
-     - 1.823
-     - 1.980
-     - 1.982
-     - 1.485
-   * - MNH
-     - 1.785
-     - 1.982
-     - 1.982
-     - 0.256
-   * - MNP
-     - 2.006
-     - 2.002
-     - 1.789
-     - 1.980
-   * - MND
-     - 1.987
-     - 1.987
-     - 1.695
-     - 0.188
-   * - MPI
-     - 1.980
-     - 1.980
-     - 2.010
-     - 0.297
-   * - MNI
-     - 1.980
-     - 1.980
-     - 1.987
-     - 0.297
+     - Gate to bulk, off (V)
+     - Reverse (V)
+     - Forward (V)
+     - Lone inverters, Vds (V)
+   * - tt
+     - 2.0129
+     - 2.0094
+     - 2.0304
+     - 1.5093
+     - 2.848
+     - 0.323
+     - 2.0188
+   * - ss_hot
+     - 2.0115
+     - 2.0113
+     - 2.0268
+     - 1.4685
+     - 2.871
+     - 0.302
+     - 2.0240
+   * - ff_cold
+     - 2.0215
+     - 2.0068
+     - 2.0285
+     - 1.4297
+     - 2.797
+     - 0.368
+     - 2.0256
+   * - ss_lowrc_125
+     - 2.0115
+     - 2.0113
+     - 2.0268
+     - 1.4538
+     - 2.799
+     - 0.359
+     - 2.0279
 
-The schematic does not yet meet the device rule of 1.98 V. The input
-switches see 2.07 V from gate to drain when PH1D rises with the units at
-VREFN and the input at 1.215 V, because GATE rises faster than the units
-follow. BOTTOM and the gate of MPG fall to -0.38 V when PH1D falls, which
-forward-biases their junctions, and the clock edges carry GATE, PH1DB and
-the node between MNP and MND 20 mV to 30 mV below VSS, which gives 2.00 V to
-2.01 V on MPC, MNP, MNB and MPI. The bootstrap is therefore not finished:
-its turn-off order and edge rates are still to be set, and the layout and
-the extracted figures are not done.
+The rows ``bootstrap_vgb_off`` (at most 1.98 V) and
+``bootstrap_junction_reverse`` (at most 5.5 V, the kit's diode rating) are
+met at every corner. The rows ``bootstrap_vgs``, ``bootstrap_vgd`` and
+``bootstrap_vds`` (at most 1.98 V) and ``bootstrap_junction_forward`` (at
+most 0 V, since every junction stays reverse-biased) are missed at every
+corner and stand in ``signoff/pending``. The largest reverse voltage is that
+of the boosted gate over VSS at the drain of MNP, and it equals the highest
+GATE that ngspice's own ``meas`` prints to within 0.4 mV (2.848197 V against
+2.848549 V at tt, read at different pieces of the extracted net).
+
+The input switches MS0 to MS3 and MNT stay within 1.98 V on every pair of
+terminals. At tt every other device passes 1.98 V, by 0.6 mV to 50 mV, for a
+fraction of a nanosecond at a clock edge. The largest are MNJ (2.030 V from
+drain to source, with PH1DD 51 mV above VDD just after PH1D falls), MPC
+(2.013 V from gate to source) and MPG (2.013 V), then MND, MNB, MNI and MPJ
+(2.008 V to 2.010 V). These are the nodes that switch between the rails and
+swing past them at the edges of their neighbours, and the two inverters alone
+on the same clock swing 19 to 28 mV past the rails as well. Two inverters
+driven by a clock with 10 ns edges still read 1.981 V and 1.987 V (a scratch
+run of an ngspice deck with the kit's tt models on 2026-12-21). A limit of 1.98 V at VDD = 1.98 V leaves no room for any such
+excursion, so no CMOS stage that switches between the rails can meet these
+three rows, and the bootstrap stays within 12 mV of what the lone inverters
+read.
+
+The forward voltage is that of MPC's source junction, VDD over the TOP
+n-well, when PH1D falls. CB has given part of its charge to the gate node, so
+when BOTTOM returns to VSS, TOP stands below VDD until MPC has recharged it.
+It falls with the size of CB, as the following record of the attempts shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Schematic and run
+     - Worst Vgs, Vgd, Vds (V)
+     - Forward (V)
+     - What set the worst
+   * - First schematic: one inverter, MNX on PH1D, MNT 0.42 um, MPG
+       1/0.15 um, CB 8 um; schematic netlist, tt (scratch run, 2026-12-21)
+     - 2.069
+     - 0.52
+     - MS0 to MS3 gate to drain as GATE rose before the units followed,
+       BOTTOM at -0.38 V when MPG opened against MND
+   * - Second inverter for MNX, MNT 2 um, MPG 0.42/0.5 um; schematic, tt
+       (scratch run, 2026-12-21)
+     - 2.056
+     - 0.45
+     - TOP over GATE when PH1D fell; on the extracted layout the gate did not
+       boost at all
+   * - Enables from two NOR gates and a NAND gate, so that MNX opens only
+       after MND and MNB close only after GATE has risen (34 devices);
+       schematic with 25 fF on GATE, tt (scratch runs, 2026-12-21)
+     - 2.13 to 2.38
+     - 0.31 to 0.70
+     - the gates' own inner nodes and outputs past the rails; not kept
+   * - Present sizes with CB 10 um; extracted, every corner (``signoff run``,
+       2026-12-21)
+     - 2.068
+     - 0.68
+     - MNJ, and the forward voltage at ff_cold
+   * - Present sizes with CB 12 um and 14 um; extracted netlist with the
+       capacitor resized, ff_cold (scratch runs, 2026-12-21)
+     - 2.060, 2.060
+     - 0.44, 0.34
+     - MNJ; then MPJ and MNJ were doubled
+   * - Present schematic, CB 14 um; extracted, every corner (``signoff run``,
+       2026-12-21)
+     - 2.030
+     - 0.368
+     - the table above
+
+The forward voltage does not meet the plan's rule. A larger CB, or a charge
+switch whose well does not sit on TOP, would lower it further, and neither is
+drawn. The four rows stay open in ``signoff/pending``.

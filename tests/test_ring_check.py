@@ -398,6 +398,9 @@ def test_joined_blocks_are_refused(layouts, tmp_path):
 def test_library_list_names_every_ring_cell():
     lists = check.load()
     ringed = {name: family for name, (family, _) in CELLS.items() if family in ("ring", "dnw")}
+
+    # blocks of the integrator with a ring of their own
+    ringed["bootstrap"] = "ring"
     assert set(lists) == set(ringed)
     for name, family in ringed.items():
         kinds = [ring.kind for ring in lists[name].rings]

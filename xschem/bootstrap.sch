@@ -23,12 +23,12 @@ C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=PH1DB}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=PH1D}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MPJ L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MPJ L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -370 0 1 {name=l63 lab=PH1DD}
 C {lab_pin.sym} -320 -400 0 0 {name=l64 lab=PH1DB}
 C {lab_pin.sym} -280 -430 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} -280 -400 0 1 {name=l66 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -200 0 0 {name=MNJ L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -200 0 0 {name=MNJ L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -230 0 1 {name=l67 lab=PH1DD}
 C {lab_pin.sym} -320 -200 0 0 {name=l68 lab=PH1DB}
 C {lab_pin.sym} -280 -170 0 1 {name=l69 lab=VSS}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=B3}
 C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=GATE}
 C {lab_pin.sym} 1220 230 0 1 {name=l59 lab=IN}
 C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 1 {name=l61 lab=TOP}
 C {lab_pin.sym} 300 -170 0 1 {name=l62 lab=BOTTOM}
 C {iopin.sym} -220 -460 0 0 {name=p1 lab=IN}

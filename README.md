@@ -32,10 +32,10 @@ which CI prints at the end of every run.
 | Path | Contents |
 |---|---|
 | layoutkit/ | the library: tech, magic, netlist, cell, route, primitives, checks |
-| layoutkit/blocks/ | blocks of the integrator drawn from the primitives (the OTA and the DAC array so far) |
+| layoutkit/blocks/ | blocks of the integrator drawn from the primitives (the OTA, the DAC array and the bootstrap so far) |
 | model/ | the DAC weight reader (`python3 -m model.weights NETLIST`), the modulator model (`python3 -m model.modulator`) and its study |
 | xschem/ | schematics and symbols of every cell |
-| benches/ | the command benches of the DAC array: its weights and the modulator on it |
+| benches/ | the command benches: the DAC array's weights and the modulator on it, the bootstrap's device voltages and gate couplings |
 | xschem/tb/ | testbench schematics, netlisted by `make benches` into build/benches |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | pytest tests, own cases and planted faults |
