@@ -1614,6 +1614,12 @@ It falls with the size of CB, as the following record of the attempts shows.
      - 2.060, 2.060
      - 0.44, 0.34
      - MNJ; then MPJ and MNJ were doubled
+   * - Present schematic with CB 16, 18 and 20 um; its extracted netlist with
+       the capacitor resized, ff_cold (scratch runs, 2026-12-21)
+     - 2.028, 2.029, 2.037
+     - 0.27, 0.22, 0.18
+     - MPC's junction falls slowly with CB, while Vgd rises and the cell
+       grows; CB stays at 14 um
    * - Present schematic, CB 14 um; extracted, every corner (``signoff run``,
        2026-12-21)
      - 2.030
