@@ -227,8 +227,11 @@ They are listed in the following table.
        previous references.
      - The row ``bootstrap_sampled_charge`` on the extracted bootstrap at
        every corner, with ``bootstrap_sample_resolution`` for the bench's
-       own resolution: 0 uV at every corner. The extracted cell with the
-       earlier sizes, whose gate never boosted, read 140.4 uV. The
+       own resolution, and ``bootstrap_sample_offset`` for the long sample
+       against the input: 0 uV each at every corner. A gate that never
+       boosts leaves both samples at the previous reference, so the offset
+       row is the one that sees it: the fault ``bootstrap_small_boost``
+       (CB drawn 3 um) is caught there with 1.54e6 uV at every corner. The
        integrator's row is not built yet.
    * - SR-03
      - Planned output swing does not fit at 1.62 V

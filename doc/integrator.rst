@@ -1453,39 +1453,54 @@ readings of a unit, over the four units, both range ends and both previous
 references, times 2. The factor is the differential input: the other half
 can err by the same amount with the opposite sign. ``sample_resolution_uv``
 is the largest change, taken the same way, of the 5 us readings when the
-step is halved. The row ``bootstrap_sampled_charge`` holds the first to a
-quarter of the bound, 6 x 0.9 V/(100 x 99 x 98)/4 = 1.392 uV, and
-``bootstrap_sample_resolution`` holds the second to 0.139 uV. The figures on
-the extracted cell, from ``signoff run signoff/integrator.toml`` on
-2026-12-21, are listed in the following table.
+step is halved. ``sample_offset_uv`` is the largest difference, taken the
+same way, between a 5 us reading and the input, because a switch that never
+closes leaves both readings at the previous reference. The row
+``bootstrap_sampled_charge`` holds the first to a quarter of the bound,
+6 x 0.9 V/(100 x 99 x 98)/4 = 1.392 uV, ``bootstrap_sample_offset`` holds
+the third to the same 1.392 uV, and ``bootstrap_sample_resolution`` holds
+the second to 0.139 uV. The figures on the extracted cell, from ``signoff run
+signoff/integrator.toml`` on 2026-12-21, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 25 25 25 25
 
    * - Corner
      - sample_err_uv
+     - sample_offset_uv
      - sample_resolution_uv
    * - tt
+     - 0
      - 0
      - 0
    * - ss_hot
      - 0
      - 0
+     - 0
    * - ff_cold
+     - 0
      - 0
      - 0
    * - ss_lowrc_125
      - 0
      - 0
+     - 0
 
 Every unit reaches its input to the last digit that the bench prints within
 250 ns, because each switch's time constant is below 0.2 ns. With CB at
-10 um the same run read 0.2 uV at ss_lowrc_125. The rows therefore catch a
-switch that stays off or boosts too little, not a slow one of this size: with
-the sizes of the second schematic (MPG 0.42/0.5, MNB 1 um, CB 8 um) the
-extracted gate never rose above 0.33 V, and ``sample_err_uv`` read 140.4 uV.
-No planted fault of the bootstrap is in the fault list yet.
+10 um the same run read 0.2 uV of ``sample_err_uv`` at ss_lowrc_125. The rows
+therefore catch a switch that stays off or boosts too little, not a slow one
+of this size. With the sizes of the second schematic (MPG 0.42/0.5, MNB 1 um,
+CB 8 um) the extracted gate never rose above 0.33 V, and ``sample_err_uv``
+read only 140.4 uV, from the units' slow drift over 5 us, which is why the
+offset row was added. The fault ``bootstrap_small_boost``
+(``tests/faults/bootstrap_small_boost.patch``) draws CB at 3 um by 3 um in
+the schematic. Its copy stays clean in DRC and LVS, GATE stays at 0.09 V, and
+``signoff run signoff/integrator.toml --only faults`` on 2026-12-21 caught
+it on ``bootstrap_sample_offset`` with 1.54e6 uV at every corner, the units
+left at their references. A scratch run at tt read ``sample_err_uv`` =
+837.8 uV on the same copy.
 
 4.6 Device voltages
 -------------------

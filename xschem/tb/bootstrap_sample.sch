@@ -278,6 +278,30 @@ C {code_shown.sym} 400 2300 0 0 {name=control only_toplevel=false value=".contro
   let sample_err_uv = 2e6*vecmax(error)
   print sample_err_uv
 
+  * long samples against the input, which a switch that never closes misses
+  meas tran input_high find v(in_high) at=$&sample_long
+  meas tran input_low find v(in_low) at=$&sample_long
+  let offset = vector(16)
+  let offset[0] = abs(long_high_p0 - input_high)
+  let offset[1] = abs(long_high_p1 - input_high)
+  let offset[2] = abs(long_high_p2 - input_high)
+  let offset[3] = abs(long_high_p3 - input_high)
+  let offset[4] = abs(long_high_n0 - input_high)
+  let offset[5] = abs(long_high_n1 - input_high)
+  let offset[6] = abs(long_high_n2 - input_high)
+  let offset[7] = abs(long_high_n3 - input_high)
+  let offset[8] = abs(long_low_p0 - input_low)
+  let offset[9] = abs(long_low_p1 - input_low)
+  let offset[10] = abs(long_low_p2 - input_low)
+  let offset[11] = abs(long_low_p3 - input_low)
+  let offset[12] = abs(long_low_n0 - input_low)
+  let offset[13] = abs(long_low_n1 - input_low)
+  let offset[14] = abs(long_low_n2 - input_low)
+  let offset[15] = abs(long_low_n3 - input_low)
+  let sample_offset_uv = 2e6*vecmax(offset)
+  print sample_offset_uv
+
+
   * first long run kept for the resolution
   let first = vector(16)
   let first[0] = long_high_p0
