@@ -7,10 +7,14 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.weights import WeightError, number  # noqa: E402
+
 CELL  = "bootstrap"
 GATE  = "gate"
 PORTS = ("IN", "B0", "B1", "B2", "B3", "PH1D", "VDD", "VSS")
-SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class CouplingError(Exception):
@@ -23,12 +27,9 @@ def net(node):
 
 
 def farads(text, where):
-    found = re.fullmatch(r"([-+0-9.eE]+)([fapnum]?)(f|F)?", text)
-    if not found:
-        raise CouplingError(f"{where}: capacitance {text!r} is not a number")
     try:
-        value = float(found[1]) * SCALE[found[2].lower()]
-    except ValueError:
+        value = number(text)
+    except WeightError:
         raise CouplingError(f"{where}: capacitance {text!r} is not a number") from None
     if value < 0:
         raise CouplingError(f"{where}: capacitance {text!r} is negative")

@@ -1338,8 +1338,9 @@ rings to 0. These results are from ``signoff run signoff/integrator.toml`` on
 
 The extracted capacitance from GATE to each other net, read by the
 ``bootstrap_coupling`` bench from the extracted netlist (the ``Cw`` elements
-between any piece of GATE and any piece of the other net, summed), is listed
-in the following table.
+between any piece of GATE and any piece of the other net, summed) in
+``signoff run signoff/integrator.toml`` on 2026-12-21, is listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -1399,7 +1400,9 @@ where it sits: before PH1D rises, CB holds VDD, GATE is at VSS and TOP's load
 is at VDD, so GATE = (CB x (VDD + IN) + 7.3 fF x VDD)/(CB + Cp). The schematic
 netlist has no wiring and no junction areas, so its load is the 16.6 fF of
 the devices alone. The hand values and the simulated ones, the highest GATE
-of the ``bootstrap_voltage`` testbench at VDD = 1.98 V, tt, on 2026-12-21, are
+of the ``bootstrap_voltage`` testbench at VDD = 1.98 V, tt, in ``signoff run
+signoff/integrator.toml`` (extracted) and ``signoff sim signoff/integrator.toml
+bootstrap_voltage --schematic --corner tt`` (schematic) on 2026-12-21, are
 listed in the following table.
 
 .. list-table::
