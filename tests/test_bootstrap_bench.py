@@ -67,11 +67,43 @@ def report(vgs, over):
                   over_limit=over)
 
 
+def switch(vgd):
+    return {"vgs": 1.6, "vgd": vgd, "vds": 0.4}
+
+
 @pytest.mark.parametrize("first, second", [(1.7, 2.1), (2.1, 1.7)])
 def test_worst_over_the_cases_in_either_order(first, second):
     reports = {"xhigh_p": report(first, 0), "xlow_n": report(second, 1)}
-    text = bench.lines(reports, {"gate_high_p_v": 3.0})
+    worst = {"xhigh_p": switch(first - 0.2), "xlow_n": switch(second - 0.2)}
+    text = bench.lines(reports, {"gate_high_p_v": 3.0}, worst, 5)
     assert "worst_vgs_v = 2.100000" in text
     assert "worst_forward_v = -1.700000" in text
     assert "high_p_worst_vgs_v = %.6f" % first in text
     assert "over_limit = 1" in text and "gate_high_p_v = 3.000000" in text
+    assert "switch_vgd_v = 1.900000" in text and "switch_vgs_v = 1.600000" in text
+    assert "high_p_switch_vgd_v = %.6f" % (first - 0.2) in text
+    assert "switch_devices = 5" in text
+
+
+# ---- Input switches ---------------------------------------------------------
+
+def test_input_switches_found_by_their_nets(case):
+    extracted = case("switch_select_case.spice", ("scase", "bootstrap"))
+    schematic = case("bootstrap_case.spice", ("bootstrap_case", "bootstrap"),
+                     ("XMS2 B2 GATE IN", "XMS2 B2 PH1D IN"),
+                     ("XMS3 B3 GATE IN", "XMS3 B3 PH1D IN"),
+                     ("XMNT BOTTOM GATE IN", "XMNT BOTTOM PH1D IN"))
+    assert bench.switches(extracted, schematic) == ["X0", "X1"]
+
+
+def test_fewer_input_switches_than_the_schematic_fail(case):
+    extracted = case("switch_select_case.spice", ("scase", "bootstrap"))
+    schematic = case("bootstrap_case.spice", ("bootstrap_case", "bootstrap"))
+    with pytest.raises(BenchError, match="found 2 input switches, the schematic has 5"):
+        bench.switches(extracted, schematic)
+
+
+def test_missing_schematic_fails(case, tmp_path):
+    extracted = case("switch_select_case.spice", ("scase", "bootstrap"))
+    with pytest.raises(BenchError, match="not found"):
+        bench.switches(extracted, tmp_path / "none.spice")

@@ -107,6 +107,67 @@ def test_ports_from_the_testbench(tmp_path):
     assert report.worst["worst_vgs_v"] == pytest.approx(1.6)
 
 
+# ---- Selection by nets ------------------------------------------------------
+
+SELECTION = CASES / "switch_select_case.spice"
+
+
+def selected(netlist=SELECTION, gate="GATE", channel="IN"):
+    _, devices = voltages.read_netlist(netlist, "scase", prefix="")
+    return voltages.select(devices, gate, channel)
+
+
+def test_selection_takes_the_pieces_of_each_net():
+    # X0 and X1 only: X2 has no channel on IN, X3 and X4 no gate on GATE
+    # (gateb is another net), X5 no channel on IN
+    assert [device.name for device in selected()] == ["X0", "X1"]
+    assert [device.name for device in selected(channel="inner")] == ["X5"]
+
+
+def test_selection_inside_a_subcircuit(tmp_path):
+    netlist = tmp_path / "two.spice"
+    netlist.write_text(SELECTION.read_text() + ".subckt pair A VSS\n"
+                       "XA A A A A VDD VSS scase\n.ends\n")
+    _, devices = voltages.read_netlist(netlist, "pair", prefix="")
+    names = [device.name for device in voltages.select(devices, "xa.gate", "a")]
+    assert names == ["XA.X0", "XA.X1"]
+
+
+def test_selection_counts_parallel_devices(case):
+    netlist = case("switch_select_case.spice", ("B1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                                                "B1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=3"))
+    assert voltages.count(selected(netlist)) == 4
+
+
+def test_fewer_devices_than_the_schematic_fail():
+    found = selected()
+    voltages.require(found, 2, "input switches")
+    with pytest.raises(VoltageError, match="found 2 input switches, the schematic has 3"):
+        voltages.require(found, 3, "input switches")
+
+
+def test_a_selection_the_schematic_lacks_fails():
+    with pytest.raises(VoltageError, match="schematic holds no"):
+        voltages.require([], 0, "input switches")
+
+
+@pytest.mark.parametrize("first, second", [(1.7, 1.9), (1.9, 1.7)])
+def test_worst_of_the_selection_in_either_order(first, second):
+    figures = {"vgs": first, "vgd": second, "vds": 0.2}
+    report = voltages.Report("scase", devices={
+        "X0": figures, "X1": {"vgs": second, "vgd": first, "vds": 0.3},
+        "X2": {"vgs": 2.5, "vgd": 2.5, "vds": 2.5}})
+    assert voltages.worst_of(report, ["X0", "X1"]) == {"vgs": 1.9, "vgd": 1.9, "vds": 0.3}
+
+
+def test_worst_of_a_device_not_measured_fails():
+    report = voltages.Report("scase", devices={"X0": {"vgs": 1.0, "vgd": 1.0, "vds": 1.0}})
+    with pytest.raises(VoltageError, match="X9"):
+        voltages.worst_of(report, ["X0", "X9"])
+    with pytest.raises(VoltageError, match="no device"):
+        voltages.worst_of(report, [])
+
+
 # ---- Refusals ---------------------------------------------------------------
 
 @pytest.mark.parametrize("change", [

@@ -154,6 +154,14 @@ class Mos:
     model: str
     channel: str
     nets: dict
+    own: dict = field(default_factory=dict)
+    count: int = 1
+
+
+def own_name(net):
+    """A net as the cell names it, the pieces of an extracted net (GATE__a_1t0)
+    under the net's own name."""
+    return net.lower().split("__", 1)[0]
 
 
 def _cards(path):
@@ -199,16 +207,24 @@ def _subcircuits(path):
     return subcircuits
 
 
-def _flatten(path, subcircuits, cell, mapping, prefix, devices, owner="", depth=0):
+def _flatten(path, subcircuits, cell, mapping, prefix, devices, owner="", depth=0,
+             owned=None):
     if depth > 20:
         raise VoltageError(f"netlist {path}: subcircuits call themselves")
-    _, cards = subcircuits[cell]
+    ports, cards = subcircuits[cell]
+    owned = owned if owned is not None else {port.lower(): own_name(port) for port in ports}
 
     def net(name):
         name = name.lower()
         if name in mapping:
             return mapping[name]
         return name if name in GROUND else prefix + name
+
+    def own(name):
+        name = own_name(name)
+        if name in owned:
+            return owned[name]
+        return owner.lower() + name
 
     for number, words in cards:
         where = f"netlist {path}, line {number}"
@@ -228,7 +244,9 @@ def _flatten(path, subcircuits, cell, mapping, prefix, devices, owner="", depth=
                 raise VoltageError(f"{where}: {words[0]} has {len(terminals)} terminals, "
                                    "not D G S B")
             nets = dict(zip("DGSB", (net(t) for t in terminals)))
-            devices.append(Mos(name, kind, MOS[kind], nets))
+            own_nets = dict(zip("DGSB", (own(t) for t in terminals)))
+            devices.append(Mos(name, kind, MOS[kind], nets, own_nets,
+                               _multiplier(words, where)))
         elif kind in IGNORED:
             continue
         elif model.lower() in subcircuits:
@@ -237,10 +255,27 @@ def _flatten(path, subcircuits, cell, mapping, prefix, devices, owner="", depth=
                 raise VoltageError(f"{where}: {words[0]} has {len(terminals)} terminals "
                                    f"for {len(inner_ports)} ports of {model}")
             inner = {p.lower(): net(t) for p, t in zip(inner_ports, terminals)}
+            inner_owned = {p.lower(): own(t) for p, t in zip(inner_ports, terminals)}
             _flatten(path, subcircuits, model.lower(), inner,
-                     f"{prefix}{words[0].lower()}.", devices, name + ".", depth + 1)
+                     f"{prefix}{words[0].lower()}.", devices, name + ".", depth + 1,
+                     inner_owned)
         else:
             raise VoltageError(f"{where}: {words[0]} is a {model}, which has no rule here")
+
+
+def _multiplier(words, where):
+    """Parallel devices of one card, from m= (1 where it is not given)."""
+    for word in words[1:]:
+        key, _, text = word.partition("=")
+        if key.lower() in ("m", "mult"):
+            try:
+                count = float(text)
+            except ValueError:
+                raise VoltageError(f"{where}: {words[0]} has multiplier {text!r}") from None
+            if count != int(count) or count < 1:
+                raise VoltageError(f"{where}: {words[0]} has multiplier {text!r}")
+            return int(count)
+    return 1
 
 
 def read_netlist(path, cell=None, prefix="xdut", bench=None):
@@ -392,6 +427,45 @@ def check(raw_path, netlist_path, cell=None, prefix="xdut", limit=LIMIT,
     report.worst = {worst: report.worst[worst] for worst in dict.fromkeys(WORST.values())}
     report.over_limit = len(report.over)
     return report
+
+
+# ---- Selection --------------------------------------------------------------
+
+def select(devices, gate, channel):
+    """Devices whose gate is on net gate and whose source or drain is on net
+    channel, both as the cell names them."""
+    gate, channel = own_name(gate), own_name(channel)
+    return [device for device in devices
+            if device.own["G"] == gate and channel in (device.own["S"], device.own["D"])]
+
+
+def count(devices):
+    return sum(device.count for device in devices)
+
+
+def require(found, expected, what):
+    """Fails when the netlist under test holds fewer selected devices than the
+    schematic."""
+    if expected < 1:
+        raise VoltageError(f"the schematic holds no {what}")
+    if count(found) < expected:
+        raise VoltageError(f"found {count(found)} {what}, the schematic has {expected}")
+
+
+def worst_of(report, names, figures=("vgs", "vgd", "vds")):
+    """Largest of each figure over the named devices of a report."""
+    if not names:
+        raise VoltageError("no device selected")
+    worst = {}
+    for name in names:
+        if name not in report.devices:
+            raise VoltageError(f"{name} is not a device of {report.cell}")
+        for figure in figures:
+            value = report.devices[name][figure]
+            if value is None:
+                raise VoltageError(f"{name} has no {figure}")
+            worst[figure] = max(worst.get(figure, -np.inf), value)
+    return worst
 
 
 def lines(report):
