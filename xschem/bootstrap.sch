@@ -13,7 +13,6 @@ T {clock inverter} -40 -520 0 0 0.25 0.25 {}
 T {charge, pass and hold} 260 -520 0 0 0.25 0.25 {}
 T {gate discharge through MNP, whose gate at VDD shields MND} 860 -520 0 0 0.25 0.25 {}
 T {input switches, one for each unit} 1160 -520 0 0 0.25 0.25 {}
-T {n-well of MPC, the higher of VDD and TOP} 1460 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=PH1DB}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=PH1D}
@@ -38,7 +37,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MPC L=0.3 W=2 nf=1 mult=1 mode
 C {lab_pin.sym} 320 -370 0 1 {name=l9 lab=TOP}
 C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=GATE}
 C {lab_pin.sym} 320 -430 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 320 -400 0 1 {name=l12 lab=CWELL}
+C {lab_pin.sym} 320 -400 0 1 {name=l12 lab=TOP}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPX L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -370 0 1 {name=l13 lab=PASS}
 C {lab_pin.sym} 580 -400 0 0 {name=l14 lab=GATE}
@@ -102,16 +101,6 @@ C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 1 {name=l61 lab=TOP}
 C {lab_pin.sym} 300 -170 0 1 {name=l62 lab=BOTTOM}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MWV L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -370 0 1 {name=l71 lab=CWELL}
-C {lab_pin.sym} 1480 -400 0 0 {name=l72 lab=TOP}
-C {lab_pin.sym} 1520 -430 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} 1520 -400 0 1 {name=l74 lab=CWELL}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MWT L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -170 0 1 {name=l75 lab=CWELL}
-C {lab_pin.sym} 1480 -200 0 0 {name=l76 lab=VDD}
-C {lab_pin.sym} 1520 -230 0 1 {name=l77 lab=TOP}
-C {lab_pin.sym} 1520 -200 0 1 {name=l78 lab=CWELL}
 C {iopin.sym} -220 -460 0 0 {name=p1 lab=IN}
 C {iopin.sym} -220 -440 0 0 {name=p2 lab=B0}
 C {iopin.sym} -220 -420 0 0 {name=p3 lab=B1}

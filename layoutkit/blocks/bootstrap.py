@@ -26,13 +26,12 @@ PORTS = ["IN", "B0", "B1", "B2", "B3", "PH1D", "VDD", "VSS"]
 # left ends of the n-well row and the row above it, and its strap is the
 # nearest.
 SWITCHES = [("MS0", "IN"), ("MS1", "IN"), ("MS2", "IN"), ("MS3", "IN"), ("MNT", "IN")]
-BOOSTED = [("MPX", "PASS"), ("MPG", "TOP")]
-CHARGE = [("MWV", "VDD"), ("MPC", "VDD"), ("MWT", "TOP")]
+BOOSTED = [("MPX", "PASS"), ("MPG", "TOP"), ("MPC", "TOP")]
 LOGIC = [("MNX", "PASS"), ("MNH", "PASS"), ("MNB", "BOTTOM"), ("MNI", "VSS"), ("MNJ", "VSS"),
          ("MND", "VSS"), ("MNP", "GUARD")]
 CLOCK = [("MPI", "VDD"), ("MPJ", "VDD")]
-ROWS = [SWITCHES, BOOSTED, CHARGE, LOGIC, CLOCK]
-STRAPPED = [1, 2, 3, 0, 4]  # rows in the order their nets take strap columns
+ROWS = [SWITCHES, BOOSTED, LOGIC, CLOCK]
+STRAPPED = [1, 2, 0, 3]  # rows in the order their nets take strap columns
 OUTPUTS = ["B0", "B1", "B2", "B3"]
 
 LINK_GAP = 1.30          # last row end to the gate link
