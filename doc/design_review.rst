@@ -346,7 +346,86 @@ listed in the following table.
        conversions for each pointer among the schemes, on the same draws.
        It reaches 0.86 at both sigmas and is not chosen.
 
-4 Open entries
+4 Findings of the integrator review
+===================================
+
+The plan's sections on the switches and reset, the SC CMFB, the floorplan,
+the settling budget, the CI budget and the device-voltage rows were changed
+before the integrator's design, and one more reviewer went through the
+change and raised five findings. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 15 36 8 20 20
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IR-01
+     - Settle bench measures its step before the SC CMFB has settled
+     - CMC has no DC path, so the operating point leaves both outputs near
+       VSS, and the SC CMFB brings the output common mode within 50 mV of
+       VCMO only after 12 to 21 cycles. A step taken after a reset and four
+       cycles is read on an OTA out of saturation.
+     - high
+     - Every clocked bench of the integrator starts from a set state (CMC
+       at VBN, outputs at VCMO, summing nodes at VCMI) and fails when
+       either common mode is more than 50 mV off.
+     - Not built yet. The integrator's clocked benches.
+   * - IR-02
+     - CMFB stability row never exercises the switched capacitor
+     - A step forced onto both outputs is restored by the unswitched Cc
+       within one phase whatever Cs is, and with Cs = Cc/4 an error held on
+       CMC leaves 0.139 of itself after ten cycles.
+     - medium
+     - The row's step is a 100 mV step of VCMO, and Cs is a third to a half
+       of Cc.
+     - Not built yet. The CMFB's stability row.
+   * - IR-03
+     - CI time budget does not close with the plan's own figures
+     - The stage times overlap, and the planned transients with the PH1
+       hold and the common-mode step need about 95 core-minutes, about
+       51 minutes of CI on two cores.
+     - medium
+     - The budget is kept in core-minutes, every transient on the
+       extracted integrator is listed with its runs, and a run takes at
+       most 90 s on one core.
+     - Not built yet. The datasheet's table of run times, with the
+       integrator's benches.
+   * - IR-04
+     - Device-voltage rows left unmet can no longer catch the SR-04 case
+     - Every stage of the bootstrap that switches between the rails passes
+       1.98 V by 10 to 50 mV at its edges, so ``bootstrap_vgs``,
+       ``bootstrap_vgd`` and ``bootstrap_vds`` stand unmet. They hold the
+       input switches as well, and an input switch overstressed at a range
+       end would read as the same unmet row, so CI would stay green.
+     - medium
+     - The devices that do not switch between the rails get their own Vgs,
+       Vgd and Vds rows at 1.98 V, which they meet and which then gate.
+     - The ``bootstrap_voltage`` bench selects the input switches MS0 to
+       MS3 and MNT on the extracted bootstrap by their nets (gate on GATE,
+       channel on IN) and fails when it finds fewer than the schematic
+       holds (``tests/test_voltages.py``, ``tests/test_bootstrap_bench.py``).
+       The rows ``bootstrap_switch_vgs``, ``bootstrap_switch_vgd`` and
+       ``bootstrap_switch_vds`` hold them to 1.98 V at every corner and are
+       met in ``signoff run signoff/integrator.toml`` of 2026-12-21 (the
+       integrator's datasheet, Section 4.6). The three rows of the whole
+       cell carry their records as out of reach. The integrator's own
+       switches wait for the integrator.
+   * - IR-05
+     - Slew estimate uses the tail current, but the folded branch limits it
+     - The output whose input device gains current can source only its
+       folded branch's 10 uA, so slewing lasts 13 to 15 ns rather than
+       7 ns, and the output common mode dips 30 to 40 mV.
+     - low
+     - The slew is budgeted with the folded-branch current at the
+       lowest-current corner, and the dip counts in the swing.
+     - Not built yet. The settle bench and the swing row.
+
+5 Open entries
 ==============
 
 Every entry marked "Not built yet" has a row in the pending list, which CI
