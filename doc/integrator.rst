@@ -768,6 +768,11 @@ The readings that the references leave open are stated in the model's code.
 Every integrator delays by one cycle and the quantizer reads the input and
 the feed-forward sum in the same cycle, which is the timing under which the
 triple sum of Design Techniques for Low Power ADCs, Section 2.2, holds. The
+input enters the first integrator through k1, on the DAC's own units, and the
+quantizer with a gain of 1. Other feed-in gains can be given (``--feedin``),
+one for each integrator and one for the quantizer as in the delta-sigma
+toolbox's b vector, and the decimator then divides by the input's own weight
+in the triple sum, C(M,3) by default, so that its DC gain stays 1. The
 quantizer levels lie at multiples of 0.5 Vref, and the residue step reads the
 third integrator alone for one extra cycle with a gain of 1/1.2 and adds its
 level with the weight of the bound.
@@ -782,51 +787,94 @@ built, and chopping or a converter-level offset calibration removes it.
 
 The figures of this section and the next were printed by ``make study``
 (``python3 -m model.study --jobs 6``) on 2026-12-20, which took 1526 s on six
-cores. The loop is the best one of the planning study, with the integrator
-gains k = (0.5, 1, 0.5) and the feed-forward gains f = (3, 1.5, 0.75). Its
-ideal figures with equal units are listed in the following table for both
-input ranges and both decimators, the last two rows with the OTA's 70 dB.
+cores, except those of the thesis's loop. The loop is the best one of the
+planning study, with the integrator gains k = (0.5, 1, 0.5) and the
+feed-forward gains f = (3, 1.5, 0.75). Its figures with equal units are
+listed in the following table for both input ranges and both decimators,
+beside those of the loop of Design Techniques for Low Power ADCs, Section 4.1,
+with the OTA ideal or at its 70 dB as each row states.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 16 15 15
+   :widths: 10 26 10 11 15 14 14
 
-   * - Decimator, OTA gain
+   * - Loop
+     - Decimator, OTA gain
      - Range (Vref)
      - error_ratio
      - Largest u - d (Vref)
      - First integrator (Vref)
      - Quantizer input (Vref)
-   * - CoI alone, ideal
+   * - Planning
+     - CoI alone, ideal
      - 0.8
      - 1.396
      - 0.691
      - 0.302
      - 1.242
-   * - CoI alone, ideal
+   * - Planning
+     - CoI alone, ideal
      - 0.7
      - 1.419
      - 0.704
      - 0.302
      - 1.187
-   * - CoI and residue step, ideal
+   * - Planning
+     - CoI and residue step, ideal
      - 0.8
      - 0.300
      - 0.691
      - 0.302
      - 1.242
-   * - CoI and residue step, 70 dB
+   * - Planning
+     - CoI and residue step, 70 dB
      - 0.8
      - 0.308
      - 0.691
      - 0.302
      - 1.242
-   * - CoI and residue step, 70 dB
+   * - Planning
+     - CoI and residue step, 70 dB
      - 0.7
      - 0.310
      - 0.704
      - 0.302
      - 1.182
+   * - Thesis
+     - CoI alone, ideal
+     - 0.8
+     - 2.736
+     - 0.613
+     - 0.551
+     - 1.086
+   * - Thesis
+     - CoI alone, ideal
+     - 0.7
+     - 2.790
+     - 0.620
+     - 0.557
+     - 1.037
+   * - Thesis
+     - CoI and residue step, ideal
+     - 0.8
+     - 1.536
+     - 0.613
+     - 0.551
+     - 1.086
+   * - Thesis
+     - CoI and residue step, 70 dB
+     - 0.8
+     - 1.536
+     - 0.613
+     - 0.551
+     - 1.086
+   * - Thesis
+     - CoI and residue step, 70 dB
+     - 0.7
+     - 1.611
+     - 0.620
+     - 0.556
+     - 1.032
 
 These reproduce the planning study. The CoI decimator alone leaves 1.40 to
 1.42 times the bound, the residue step brings the ideal error to 0.300, and
@@ -835,8 +883,36 @@ input reaches 1.2506 Vref at plus and minus 0.8 Vref, past its overload point
 of 1.25, and 1.201 Vref at 0.7 Vref, so the range is plus and minus 0.7 Vref.
 The largest first-integrator input grows to 0.706 Vref on that grid, so the
 settle bench takes a step of 0.72 Vref times k1, and the model's ``--max-step``
-option, which a test holds, fails on any larger step (DR-11). The thesis's own
-coefficients, which the planning study put at 2.5 to 2.6, were not run.
+option, which a test holds, fails on any larger step (DR-11).
+
+The thesis's loop takes its c = (0.9, 0.6, 0.2) as the integrator gains k and
+its a = (1.15, 0.9, 0.8) as the feed-forward gains f. Its b = 0.9 is read as
+the input's gain into the first integrator, which equals c1, so the input
+reaches that integrator on the DAC's own units as in the planning loop. The
+input's gain into the quantizer is 1, because the section gives an STF of 1,
+which a CIFF loop has only with b = (c1, 0, 0, 1). Its integrators are read as
+delaying, as in the model, because with that timing the printed a1 and a2
+give the section's NTF to within their rounding. The loop is
+linear in the input, the quantizer levels and the states, so the coefficients
+hold at any common scale, and the thesis's 5-level quantizer with its 1 V
+reference maps onto the model's levels at multiples of 0.5 Vref unchanged.
+The thesis's converter resets every 230 cycles (Section 4.9), and the model
+keeps M = 100.
+
+The rows of the thesis's loop were printed on 2026-12-21 by
+``python3 -m model.modulator --gains 0.9,0.6,0.2 --feedforward 1.15,0.9,0.8
+--feedin 0.9,0,0,1 --no-sine``, with ``--decimator coi`` for CoI alone,
+``--gain-db inf`` for the ideal OTA and ``--span`` set to the range. With the
+CoI decimator alone it leaves 2.736 and 2.790 times the bound, and 2.736 and
+2.811 with the OTA's 70 dB, above the planning study's 2.5 to 2.6. The printed
+a3 = 0.8 places the NTF's poles at 0.648 and 0.658 +/- 0.359j instead of the
+section's 0.570 and 0.695 +/- 0.363j. With a3 = 0.9 they fall within 0.005 of
+the section's, and the loop leaves 2.556 and 2.602 ideal
+(``--feedforward 1.15,0.9,0.9``), which is the planning study's figure. The
+residue step takes only 1.2 of the bound off the thesis's loop, because its
+residue reading reaches 2.28 to 2.34 against the quantizer's overload point
+of 1.25. The gain of 1/1.2 was set for the planning loop, whose reading stays
+at 1.18 or less.
 
 The decimator is the cascade of three integrators with the residue step.
 

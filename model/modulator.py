@@ -36,13 +36,18 @@ FEEDFORWARD = {3: (3.0, 1.5, 0.75), 2: (3.0, 1.0)}
 class Loop:
     """CIFF loop of Design Techniques for Low Power ADCs, Section 4.1.
 
-    Every integrator is delaying, x_i(n+1) = x_i(n) + k_i x_(i-1)(n), and the
-    quantizer reads u(n) + sum f_i x_i(n) in the same cycle. This is the
-    timing under which the triple sum of Section 2.2, equation (2-1), holds.
+    Every integrator is delaying, x_i(n+1) = x_i(n) + k_i x_(i-1)(n) + b_i u(n)
+    with x_0 = -d, and the quantizer reads b_(L+1) u(n) + sum f_i x_i(n) in
+    the same cycle. This is the timing under which the triple sum of Section
+    2.2, equation (2-1), holds. The feed-in gains b are the delta-sigma
+    toolbox's b vector. The default b = (k1, 0, ..., 0, 1) takes the input
+    into the first integrator on the DAC's own units and straight into the
+    quantizer, which gives an STF of 1.
     """
     order: int = 3
     gains: tuple = None
     feedforward: tuple = None
+    feedin: tuple = None
     levels: int = 5
     cycles: int = 100
     gain_db: float = 70.0
@@ -63,6 +68,16 @@ class Loop:
             raise ModelError("the quantizer needs at least 2 levels")
         if self.cycles <= self.order:
             raise ModelError(f"a conversion needs more than {self.order} cycles")
+        if self.feedin is None:
+            self.feedin = (self.gains[0],) + (0.0,) * (self.order - 1) + (1.0,)
+        self.feedin = tuple(float(b) for b in self.feedin)
+        if len(self.feedin) != self.order + 1:
+            raise ModelError(f"a loop of order {self.order} needs {self.order + 1} feed-in gains, "
+                             f"not {len(self.feedin)}")
+        if not all(math.isfinite(b) for b in self.feedin):
+            raise ModelError("feed-in gains must be finite")
+        if not self.signal() > 0:
+            raise ModelError("the feed-in gains leave the input no positive DC gain")
         if not 0 < self.feedback <= 1 or not self.gain_db > 0:
             raise ModelError("the first integrator needs a gain above 0 dB and a feedback factor in (0, 1]")
         if not self.residue_gain > 0:
@@ -87,6 +102,16 @@ class Loop:
 
     def total(self):
         return math.comb(self.cycles, self.order)
+
+    def signal(self):
+        """Weight of a DC input in the CoI sum, C(M, L) with the default feed-in.
+
+        The input through b_i adds b_i / (k1..ki) C(M, L-i+1) to the sum that
+        the codes balance, so the decimator divides by this weight to keep a
+        DC gain of 1, and the residue is read against it.
+        """
+        return sum(b / math.prod(self.gains[:i + 1]) * math.comb(self.cycles, self.order - i)
+                   for i, b in enumerate(self.feedin[:-1]))
 
     def bound(self):
         """6 / (M(M-1)(M-2)) for order 3, 2 / (M(M-1)) for order 2, in Vref."""
@@ -167,7 +192,8 @@ def convert(loop, dac, inputs, scheme="fixed", previous=0, start="previous", spl
     coupled = bool(np.any(coupling))
     coi = loop.weights().astype(float)
     alpha, gain = loop.leakage()
-    gains, feedforward = loop.gains, np.array(loop.feedforward)
+    gains, feedforward, feedin = loop.gains, np.array(loop.feedforward), loop.feedin
+    signal = loop.signal()
 
     if logic is None:
         name = "fixed" if scheme in ("calibration", "two-phase") else scheme
@@ -178,8 +204,13 @@ def convert(loop, dac, inputs, scheme="fixed", previous=0, start="previous", spl
     if not 0 <= phase <= loop.cycles:
         raise ModelError(f"two-phase split {phase} is outside 0 to {loop.cycles} cycles")
 
-    charge = inputs * (weight.sum() / units) if charge is None else np.broadcast_to(charge, (count,))
-    direct = inputs if direct is None else np.broadcast_to(direct, (count,))
+    # The input shares the first integrator's summing node with the DAC, so
+    # b1 scales its charge and the OTA's finite gain acts on both alike.
+    if charge is None:
+        charge = inputs * (weight.sum() / units) * (feedin[0] / gains[0])
+    else:
+        charge = np.broadcast_to(charge, (count,))
+    direct = inputs * feedin[-1] if direct is None else np.broadcast_to(direct, (count,))
     if start == "input":
         before = np.broadcast_to(inputs, (units, count))
     elif isinstance(previous, (int, np.integer)):
@@ -222,6 +253,8 @@ def convert(loop, dac, inputs, scheme="fixed", previous=0, start="previous", spl
 
         for i in range(loop.order - 1, 0, -1):
             state[i] += gains[i] * state[i - 1]
+            if feedin[i]:
+                state[i] += feedin[i] * inputs
         state[0] *= alpha
         state[0] += gain * drive
         output = max(output, float(state[0].max()), float(-state[0].min()))
@@ -229,17 +262,17 @@ def convert(loop, dac, inputs, scheme="fixed", previous=0, start="previous", spl
         total += coi[cycle] * (code * loop.step - 1)
         usage += coi[cycle] * signs
 
-    result = total / loop.total()
+    result = total / signal
     residue_input = 0.0
     if loop.residue:
         # The gain 1/1.2 is read as applying to the last integrator over
-        # k1..kL, the CoI residue in units of the bound, so the quantizer's
-        # half step leaves at most 0.3 of the bound.
+        # k1..kL, the CoI residue in units of 1/signal (the bound with the
+        # default feed-in), so the quantizer's half step leaves at most 0.3.
         reading = state[-1] * (loop.residue_gain / loop.product())
         residue_input = float(np.abs(reading).max())
-        result += (quantize(reading, units) * loop.step - 1) / loop.residue_gain * loop.bound()
+        result += (quantize(reading, units) * loop.step - 1) / loop.residue_gain * (1 / signal)
     if correction is not None:
-        result += np.asarray(correction) @ usage / units / loop.total()
+        result += np.asarray(correction) @ usage / units / signal
 
     quantizer = max(float(high.max()), float(-low.min()))
     return Conversion(result, usage, before, step, output, quantizer, residue_input,
@@ -266,8 +299,11 @@ def calibrate(loop, dac, noise, repeats=1, seed=0, previous=0, start="previous",
     quarter = 1 / units
     run = convert(loop, dac, np.zeros(count), scheme="fixed", previous=previous, start=start,
                   noise=noise, seed=seed, charge=quarter, direct=0.0, logic=logic)
+    # The calibration charge enters through k1 like the DAC, not through the
+    # input's feed-in, so the output is taken back to the weight C(M, L).
     rows = run.usage.T / units / loop.total()
-    solution = np.linalg.lstsq(rows, quarter - run.output, rcond=None)[0]
+    output = run.output * (loop.signal() / loop.total())
+    solution = np.linalg.lstsq(rows, quarter - output, rcond=None)[0]
     solution -= solution.mean()
     if limit is not None:
         solution = np.clip(solution, -limit, limit)
@@ -423,6 +459,8 @@ def main(argv=None):
     parser.add_argument("--order", type=int, default=3, choices=(2, 3))
     parser.add_argument("--gains", type=_numbers, help="integrator gains k, comma separated")
     parser.add_argument("--feedforward", type=_numbers, help="feed-forward gains f, comma separated")
+    parser.add_argument("--feedin", type=_numbers,
+                        help="input feed-in gains b, one for each integrator and the quantizer")
     parser.add_argument("--levels", type=int, default=5, help="quantizer levels")
     parser.add_argument("--cycles", type=int, default=100, help="cycles M of a conversion")
     parser.add_argument("--span", type=float, default=0.8, help="input range, plus and minus, in Vref")
@@ -454,7 +492,7 @@ def main(argv=None):
     try:
         if args.points < 20001:
             raise ModelError(f"{args.points} inputs under-sample the error, at least 20001 are needed")
-        loop = Loop(args.order, args.gains, args.feedforward, args.levels, args.cycles,
+        loop = Loop(args.order, args.gains, args.feedforward, args.feedin, args.levels, args.cycles,
                     args.gain_db, args.feedback, args.decimator == "residue")
         if args.weights and args.coupling_af is not None:
             raise ModelError("--coupling-af goes with ideal units, not with --weights")

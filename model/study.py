@@ -30,6 +30,19 @@ CHOSEN   = "weighted"
 # one capacitor of one half drawn larger, from 0.05 % to 40 %
 RESIZES  = np.geomspace(5e-4, 0.4, 56)
 
+# Loop of Design Techniques for Low Power ADCs, Section 4.1. Its c are the
+# integrator gains and a the feed-forward gains, and its b = c1 feeds the first
+# integrator, with 1 into the quantizer for an STF of 1. The printed a3 = 0.8
+# misses the section's NTF poles, which a3 = 0.9 places within 0.005, so both
+# loops are run.
+THESIS   = {"gains":       (0.9, 0.6, 0.2),
+            "feedforward": (1.15, 0.9, 0.8),
+            "feedin":      (0.9, 0.0, 0.0, 1.0)}
+LOOPS    = {"planning":        {"order": 3},
+            "thesis":          THESIS,
+            "thesis a3 = 0.9": {**THESIS, "feedforward": (1.15, 0.9, 0.9)},
+            "second order":    {"order": 2}}
+
 
 # ---- Runs -------------------------------------------------------------------
 
@@ -52,16 +65,17 @@ def ratio(job):
 
 def loop_table():
     rows = []
-    for order in (3, 2):
+    for name, options in LOOPS.items():
         for gain_db in (math.inf, GAIN_DB):
             for residue in (False, True):
                 for span in SPANS:
-                    loop = modulator.Loop(order=order, gain_db=gain_db, residue=residue)
+                    loop = modulator.Loop(**options, gain_db=gain_db, residue=residue)
                     found = modulator.evaluate(loop, dacs.ideal(), settings("fixed", span))
-                    rows.append({"order": order, "gain_db": gain_db, "residue": residue,
-                                 "span": span, **{name: found[name] for name in (
+                    rows.append({"loop": name, "order": loop.order, "gain_db": gain_db,
+                                 "residue": residue, "span": span,
+                                 **{figure: found[figure] for figure in (
                                      "error_ratio", "worst_input_vref", "largest_step",
-                                     "integrator_output", "quantizer_input")}})
+                                     "integrator_output", "quantizer_input", "residue_input")}})
     return rows
 
 

@@ -48,6 +48,29 @@ def test_short_conversion_matches_hand_calculation():
     assert residue.residue_input == pytest.approx(0.095 / 0.25 / 1.2, rel=1e-9)
 
 
+def test_second_integrator_feedin_matches_hand_calculation():
+    """The same four cycles with b = (0.5, 0.4, 0, 1), 0.4 u into x2.
+
+    cycle  y          d     x1 after  x2 after  x3 after
+    0       0.22      0      0.11      0.088     0
+    1       0.682     0.5   -0.03      0.286     0.044
+    2       0.592     0.5   -0.17      0.344     0.187
+    3       0.36625   0.5   -0.31      0.262     0.359
+
+    The input's weight is C(4, 3) + 0.4 / 0.5 C(4, 2) = 4 + 4.8 = 8.8, so
+    D = 0.5 / 8.8, and u 8.8 = 0.5 + x3 / 0.25. The residue step reads
+    0.359 / 0.25 / 1.2 = 1.197 as 1 and adds 1.2 / 8.8.
+    """
+    loop = Loop(cycles=4, gain_db=IDEAL, residue=False, feedin=(0.5, 0.4, 0.0, 1.0))
+    assert loop.signal() == pytest.approx(8.8, rel=1e-12)
+    plain = convert(loop, dacs.ideal(), [0.22])
+    assert plain.output[0] == pytest.approx(0.5 / 8.8, abs=1e-12)
+    assert plain.quantizer_input == pytest.approx(0.682, abs=1e-12)
+    residue = convert(Loop(cycles=4, gain_db=IDEAL, feedin=(0.5, 0.4, 0.0, 1.0)), dacs.ideal(), [0.22])
+    assert residue.output[0] == pytest.approx(1.7 / 8.8, abs=1e-12)
+    assert residue.residue_input == pytest.approx(0.359 / 0.25 / 1.2, rel=1e-9)
+
+
 @pytest.mark.parametrize("unit", [3, 0])
 def test_one_unit_off_in_fixed_order(unit):
     """One pair weight off by delta at u = 0.75 Vref, codes 3 and 4 only.
@@ -119,6 +142,31 @@ def test_largest_step_limit(capsys):
     assert main(["--no-sine", "--max-step", repr(step * (1 - 1e-6))]) == 1
     assert "largest_step" in capsys.readouterr().err
     assert main(["--no-sine", "--max-step", repr(step * (1 + 1e-6))]) == 0
+
+
+@pytest.mark.parametrize("order, feedin", [(3, "0.5,0,1"), (3, "0.5,0,0,0,1"), (2, "0.5,0,0,1")])
+def test_feedin_of_wrong_length_fails(order, feedin, capsys):
+    with pytest.raises(modulator.ModelError, match="feed-in gains"):
+        Loop(order=order, feedin=[float(b) for b in feedin.split(",")])
+    assert main(["--order", str(order), "--feedin", feedin, "--no-sine"]) == 2
+    assert f"needs {order + 1} feed-in gains" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("feedin, message", [
+    ("0.5,zero,0,1", "not a list of numbers"),
+    ("0.5,,0,1", "not a list of numbers"),
+    ("0.5;0;0;1", "not a list of numbers"),
+    ("0.5,nan,0,1", "must be finite"),
+])
+def test_garbled_feedin_on_command_line_fails(feedin, message, capsys):
+    try:
+        code = main(["--feedin", feedin, "--no-sine"])
+    except SystemExit as refusal:
+        code = refusal.code
+    assert code == 2
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert "error_ratio" not in captured.out
 
 
 def test_sparse_grid_refused(capsys):

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from model import study
+from model import modulator, study
 
 STEPS = [0.01, 0.02, 0.05, 0.10, 0.20]
 
@@ -64,3 +64,13 @@ def test_a_failure_at_the_first_step_tolerates_nothing():
 def test_garbled_ratios_fail(ratios):
     with pytest.raises(ValueError):
         study.thresholds(ratios, STEPS)
+
+
+# ---- Loops ------------------------------------------------------------------
+
+def test_thesis_feedin_is_the_default_of_its_gains():
+    # b = c1 into the first integrator and 1 into the quantizer
+    thesis = modulator.Loop(**study.THESIS)
+    plain = modulator.Loop(gains=thesis.gains, feedforward=thesis.feedforward)
+    assert thesis.feedin == plain.feedin == (0.9, 0.0, 0.0, 1.0)
+    assert thesis.signal() == thesis.total()
