@@ -1594,9 +1594,61 @@ Vgs, Vgd and Vds, the gate-to-bulk voltage while the channel is off (both Vgs
 and Vgd below 0.3 V, above -0.3 V for PMOS), and the largest reverse and
 forward voltage of each source and drain junction. The testbench also runs
 two inverters alone on the same clock, whose largest Vds it prints as
-``inverter_vds_v``. The figures on the extracted cell, from ``signoff run
-signoff/integrator.toml`` on 2026-12-21 (4 min 27 s for the whole run on six
-cores), are listed in the following table.
+``inverter_vds_v``.
+
+The input switches MS0 to MS3 and MNT do not switch between the rails, so the
+bench takes their Vgs, Vgd and Vds apart from the rest (``switch_vgs_v``,
+``switch_vgd_v``, ``switch_vds_v``). The extraction renumbers the devices, so
+the check selects them by their nets, every device whose gate is on GATE and
+whose source or drain is on IN, counting the pieces of an extracted net
+(``gate__a_190_1054t6``) under the net's own name. The same selection on the
+schematic netlist gives the count that the extraction must reach, 5, and the
+bench fails when it finds fewer. The figures of the input switches on the
+extracted cell, from ``signoff run signoff/integrator.toml`` on 2026-12-21,
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Vgs (V)
+     - Vgd (V)
+     - Vds (V)
+   * - tt
+     - 1.6830
+     - 1.8203
+     - 1.2251
+   * - ss_hot
+     - 1.7041
+     - 1.9310
+     - 1.2232
+   * - ff_cold
+     - 1.6362
+     - 1.7402
+     - 1.2245
+   * - ss_lowrc_125
+     - 1.6414
+     - 1.8798
+     - 1.2232
+
+The rows ``bootstrap_switch_vgs``, ``bootstrap_switch_vgd`` and
+``bootstrap_switch_vds`` hold them to 1.98 V and are met at every corner.
+Vgs is the boosted gate over the input, about 1.64 V as Section 4.4 gives,
+and Vds is MNT's, BOTTOM at VSS against the input at the high end. Vgd is
+the largest, and it is MNT's as PH1D falls: MNB pulls BOTTOM towards VSS
+while GATE is still being discharged through MNP and MND (at ss_hot GATE
+stood at 2.483 V and BOTTOM at 0.552 V at that instant, in a scratch run of
+the bench on the extracted cell). This is the race that also opens MPG's
+junction below, and it leaves 49 mV to the limit at ss_hot. The fault ``bootstrap_switch_overstress``
+(``tests/faults/bootstrap_switch_overstress.patch``) draws the input switches
+at 0.42 um and MPG at 4/0.15 um, so that GATE rises before the narrow
+switches have pulled their units from VREFN, and it must fail
+``bootstrap_switch_vgd``. A scratch run of the extracted netlist with these
+devices resized read 2.063 V at tt.
+
+The figures of the whole cell, from the same run, are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -1648,29 +1700,36 @@ The rows ``bootstrap_vgb_off`` (at most 1.98 V) and
 met at every corner. The rows ``bootstrap_vgs``, ``bootstrap_vgd`` and
 ``bootstrap_vds`` (at most 1.98 V) and ``bootstrap_junction_forward`` (at
 most 0 V, since every junction stays reverse-biased) are missed at every
-corner and stand in ``signoff/pending``. The largest reverse voltage is that
-of the boosted gate over VSS at the drain of MNP, and it equals the highest
-GATE that ngspice's own ``meas`` prints to within 0.4 mV (2.848197 V against
-2.848549 V at tt, read at different pieces of the extracted net).
+corner. Each carries its analysis and the records of its attempts as
+``out_of_reach`` (``signoff/attempts/``) and stands in ``signoff/pending``.
+The largest reverse voltage is that of the boosted gate over VSS at the drain
+of MNP, and it equals the highest GATE that ngspice's own ``meas`` prints to
+within 0.4 mV (2.848197 V against 2.848549 V at tt, read at different pieces
+of the extracted net).
 
-The input switches MS0 to MS3 and MNT stay within 1.98 V on every pair of
-terminals. At tt every other device passes 1.98 V, by 0.6 mV to 50 mV, for a
-fraction of a nanosecond at a clock edge. The largest are MNJ (2.030 V from
-drain to source, with PH1DD 51 mV above VDD just after PH1D falls), MPC
-(2.013 V from gate to source) and MPG (2.013 V), then MND, MNB, MNI and MPJ
-(2.008 V to 2.010 V). These are the nodes that switch between the rails and
-swing past them at the edges of their neighbours, and the two inverters alone
-on the same clock swing 19 to 28 mV past the rails as well. Two inverters
-driven by a clock with 10 ns edges still read 1.981 V and 1.987 V (a scratch
-run of an ngspice deck with the kit's tt models on 2026-12-21). A limit of 1.98 V at VDD = 1.98 V leaves no room for any such
+At tt every device other than the input switches and MNT passes 1.98 V, by
+0.6 mV to 50 mV, for a fraction of a nanosecond at a clock edge. The largest
+are MNJ (2.030 V from drain to source, with PH1DD 51 mV above VDD just after
+PH1D falls), MPC (2.013 V from gate to source) and MPG (2.013 V), then MND,
+MNB, MNI and MPJ (2.008 V to 2.010 V). These are the nodes that switch
+between the rails and swing past them at the edges of their neighbours, and
+the two inverters alone on the same clock swing 19 to 28 mV past the rails
+as well. Two inverters driven by a clock with 10 ns edges still read 1.981 V
+and 1.987 V (a scratch run of an ngspice deck with the kit's tt models on
+2026-12-21). A limit of 1.98 V at VDD = 1.98 V leaves no room for any such
 excursion, so no CMOS stage that switches between the rails can meet these
 three rows, and the bootstrap stays within 12 mV of what the lone inverters
 read.
 
-The forward voltage is that of MPC's source junction, VDD over the TOP
-n-well, when PH1D falls. CB has given part of its charge to the gate node, so
-when BOTTOM returns to VSS, TOP stands below VDD until MPC has recharged it.
-It falls with the size of CB, as the following record of the attempts shows.
+Three junctions open at the edges of PH1D. When PH1D falls, MNB pulls BOTTOM
+to VSS and TOP falls with it. CB has given part of its charge to the gate
+node, so TOP stands below VDD until MPC has recharged it, and MPC's source
+opens into the TOP n-well (0.298 V to 0.368 V over the corners). In the same
+fraction of a nanosecond GATE is still being discharged through MNP and MND,
+so it stands above TOP at MPG's drain (0.205 V to 0.316 V). PH1DD passes VDD
+at MPJ's drain by 0.047 V to 0.049 V, as the lone inverters do. The first
+falls with the size of CB, and an n-well of MPC of its own moves it rather
+than removes it, as the following record of the attempts shows.
 
 .. list-table::
    :header-rows: 1
@@ -1714,12 +1773,30 @@ It falls with the size of CB, as the following record of the attempts shows.
      - 0.27, 0.22, 0.18
      - MPC's junction falls slowly with CB, while Vgd rises and the cell
        grows; CB stays at 14 um
+   * - MPC in an n-well of its own (CWELL), tied to the higher of VDD and TOP
+       by two cross-coupled pfets of 0.84/0.15 um, in a fifth device row
+       (1655.2 um2); drawn in commit 5e364c7, clean in DRC and LVS,
+       extracted, every corner (``signoff run``, 2026-12-21)
+     - 2.0317
+     - 0.331 to 0.363
+     - MPC's drain, TOP over CWELL as TOP rises, since CWELL follows only once
+       TOP is a threshold above VDD; MPG's drain at ss_hot and ss_lowrc_125;
+       not kept, MPC stays in the TOP n-well
    * - Present schematic, CB 14 um; extracted, every corner (``signoff run``,
        2026-12-21)
      - 2.030
      - 0.368
      - the table above
 
-The forward voltage does not meet the plan's rule. A larger CB, or a charge
-switch whose well does not sit on TOP, would lower it further, and neither is
-drawn. The four rows stay open in ``signoff/pending``.
+With its own well, MPC's source stays shut when TOP dips, because CWELL is
+then tied to VDD, but its drain opens when PH1D rises: TOP climbs from VDD to
+about IN + VDD in a nanosecond, and the pfet from TOP to CWELL conducts only
+once TOP is a threshold above VDD. Wider pfets move the figure little (a
+scratch run at tt on the extracted netlist with the devices added by hand
+read 0.476 V with 0.42 um and 0.421 V with 0.84 um). The drawn cell kept
+every other row of the bootstrap and read 0.331 V, 0.345 V, 0.348 V and
+0.363 V at tt, ss_hot, ff_cold and ss_lowrc_125, against 0.323 V, 0.302 V,
+0.368 V and 0.359 V for the present cell, a gain of 5 mV on the worst corner
+for two devices and 16 % more area. It was taken out again. Any well of MPC
+leaves MPG's junction and the clock stages' excursions, so the forward row is
+out of reach for this bootstrap at VDD = 1.98 V.
