@@ -228,11 +228,11 @@ They are listed in the following table.
      - The row ``bootstrap_sampled_charge`` on the extracted bootstrap at
        every corner, with ``bootstrap_sample_resolution`` for the bench's
        own resolution, and ``bootstrap_sample_offset`` for the long sample
-       against the input: 0 uV each at every corner. A gate that never
-       boosts leaves both samples at the previous reference, so the offset
-       row is the one that sees it: the fault ``bootstrap_small_boost``
-       (CB drawn 3 um) is caught there with 1.54e6 uV at every corner. The
-       integrator's row is not built yet.
+       against the input: each below 0.1 uV at every corner (datasheet
+       Section 4.5). A gate that never boosts leaves both samples at the
+       previous reference, so the offset row is the one that sees it: the
+       fault ``bootstrap_small_boost`` (CB drawn 3 um) is caught there with
+       1.54e6 uV at every corner. The integrator's row is not built yet.
    * - SR-03
      - Planned output swing does not fit at 1.62 V
      - At the ss, low-resistor, 125 C crossing the plan (Section 5.3) gives

@@ -1447,63 +1447,105 @@ of the input range (1.215 V and 0.585 V), with every unit starting from VREFP
 (1.35 V) or VREFN (0.45 V) by an initial condition, each once with a 250 ns
 PH1 and once with a 5 us PH1. PH1D rises 5 ns after PH1 with 1 ns edges, and
 each unit is read when PH1 falls, while PH1D is still high, because the
-charge is fixed when the top-plate switch opens. The bench runs at
-reltol = 1e-6, abstol = 1e-15 A and vntol = 1e-9 V, with a time step and
-largest step of 1 ns, and then runs the same deck again with 0.5 ns.
+charge is fixed when the top-plate switch opens.
+
+A ``meas`` result keeps only 7 significant digits, which is 1 uV at 1.215 V.
+Each unit is therefore read from its node's vector, interpolated linearly
+between the two time points around its sampling instant, and the figures are
+printed with 12 digits. A source whose edges ngspice takes as breakpoints
+holds the step to 0.25 ns from the rise of PH1D until 15 ns after it reaches
+VDD, and a second one places a time point on each sampling instant. Elsewhere
+the largest step is 10 ns. The run stops when the long PH1D falls, and the
+short PH1D falls after its own readings, so neither fall is held to the fine
+step. The bench runs at reltol = 1e-6, abstol = 1e-15 A and vntol = 1e-9 V
+with the KLU solver, and then runs again with every step halved and reltol
+and vntol ten times tighter. abstol is left at 1e-15 A, because 1e-16 A held
+the second run for more than ten minutes. A node that cannot be read, because
+its vector is missing or the run ends before its instant, is not counted, and
+the bench then prints an error and no figure.
 
 Its figure ``sample_err_uv`` is the largest difference between the two
 readings of a unit, over the four units, both range ends and both previous
 references, times 2. The factor is the differential input: the other half
-can err by the same amount with the opposite sign. ``sample_resolution_uv``
-is the largest change, taken the same way, of the 5 us readings when the
-step is halved. ``sample_offset_uv`` is the largest difference, taken the
-same way, between a 5 us reading and the input, because a switch that never
-closes leaves both readings at the previous reference. The row
+can err by the same amount with the opposite sign. ``sample_offset_uv`` is
+the largest difference, taken the same way, between a 5 us reading and the
+input, because a switch that never closes leaves both readings at the
+previous reference. ``sample_resolution_uv`` is the largest change of any
+reading, 250 ns or 5 us, from the first run to the second, times 2. The row
 ``bootstrap_sampled_charge`` holds the first to a quarter of the bound,
 6 x 0.9 V/(100 x 99 x 98)/4 = 1.392 uV, ``bootstrap_sample_offset`` holds
-the third to the same 1.392 uV, and ``bootstrap_sample_resolution`` holds
-the second to 0.139 uV. The figures on the extracted cell, from ``signoff run
-signoff/integrator.toml`` on 2026-12-21, are listed in the following table.
+the second to the same 1.392 uV, and ``bootstrap_sample_resolution`` holds
+the third to a tenth of that, 0.139 uV. The cases of
+``tests/test_sample_bench.py`` run the bench's own control code on an ideal
+cell. They read 0.8 uV from a unit 0.4 uV off at 1.215 V, which ``meas``
+would round away, take the worst unit in either order, fail each row
+0.001 uV past its limit, and print no figure for a missing node or for a run
+that ends before the long instant.
+
+The figures on the extracted cell were taken by ``signoff sim
+signoff/integrator.toml bootstrap_sample --corner CORNER -j 2`` at each
+corner on 2026-12-21. They are listed in the following table with the time
+of each corner's ngspice run, both runs on one core of a shared machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 20 20 20 20
 
    * - Corner
      - sample_err_uv
      - sample_offset_uv
      - sample_resolution_uv
+     - Run time (s)
    * - tt
-     - 0
-     - 0
-     - 0
+     - 0.006511
+     - 0.004127
+     - 3.7e-6
+     - 23
    * - ss_hot
-     - 0
-     - 0
-     - 0
+     - 0.008827
+     - 0.06597
+     - 1.6e-5
+     - 26
    * - ff_cold
-     - 0
-     - 0
-     - 0
+     - 0.004948
+     - 0.003150
+     - 7.3e-6
+     - 26
    * - ss_lowrc_125
-     - 0
-     - 0
-     - 0
+     - 0.009585
+     - 0.07219
+     - 2.6e-5
+     - 28
 
-Every unit reaches its input to the last digit that the bench prints within
-250 ns, because each switch's time constant is below 0.2 ns. With CB at
-10 um the same run read 0.2 uV of ``sample_err_uv`` at ss_lowrc_125. The rows
-therefore catch a switch that stays off or boosts too little, not a slow one
-of this size. With the sizes of the second schematic (MPG 0.42/0.5, MNB 1 um,
+Every 250 ns reading lies within a few nanovolts of its 5 us reading, because
+each switch's time constant is below 0.2 ns, and the 5 us readings stand some
+tens of nanovolts from the input at most, furthest at the 125 C corners. The
+rows therefore catch a switch that stays off or boosts too little, not a slow
+one of this size. The two runs agree far better than the resolution row asks.
+Scratch runs at tt on 2026-12-21 whose first run took a 4 ns grid and a 200 ns
+largest step, or reltol = 1e-3, still gave at most 0.0003 uV of
+``sample_resolution_uv``, because each unit settles onto a DC input. The bench
+took about 165 s a corner while it read each unit with ``meas`` at a fixed
+1 ns step and then 0.5 ns, and it read 0 for every figure at every corner,
+because both runs rounded to the same 7 digits.
+
+With CB at 10 um that form of the bench read 0.2 uV of ``sample_err_uv`` at
+ss_lowrc_125, one rounding step of its ``meas`` at the low end (0.1 uV,
+doubled). With the sizes of the second schematic (MPG 0.42/0.5, MNB 1 um,
 CB 8 um) the extracted gate never rose above 0.33 V, and ``sample_err_uv``
-read only 140.4 uV, from the units' slow drift over 5 us, which is why the
-offset row was added. The fault ``bootstrap_small_boost``
-(``tests/faults/bootstrap_small_boost.patch``) draws CB at 3 um by 3 um in
-the schematic. Its copy stays clean in DRC and LVS, GATE stays at 0.09 V, and
-``signoff run signoff/integrator.toml --only faults`` on 2026-12-21 caught
-it on ``bootstrap_sample_offset`` with 1.54e6 uV at every corner, the units
-left at their references. A scratch run at tt read ``sample_err_uv`` =
-837.8 uV on the same copy.
+read 140.4 uV, from the units' slow drift over 5 us, which is why the offset
+row was added.
+
+The fault ``bootstrap_small_boost``
+(``tests/faults/bootstrap_small_boost.patch``) draws CB at 3 um by 3 um in the
+schematic. Its copy stays clean in DRC and LVS, and GATE stays at 0.09 V.
+``signoff run signoff/integrator.toml --only faults -j 2`` on 2026-12-21, with
+the bench as described above, caught it on ``bootstrap_sample_offset`` with
+1.54e6 uV at every corner, the units left at their references. The same runs
+read 689 uV to 957 uV of ``sample_err_uv`` and 0.30 uV to 0.47 uV of
+``sample_resolution_uv``, because the floating units drift over the 5 us and
+the two runs differ on that drift. On this copy the resolution row fails as
+well.
 
 4.6 Device voltages
 -------------------

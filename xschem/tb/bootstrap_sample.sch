@@ -192,6 +192,12 @@ C {lab_pin.sym} -100 -170 0 1 {name=lVshortm lab=0}
 C {vsource.sym} 0 -200 0 0 {name=Vlong value="pulse(0 \{vdd\} \{start + delay\} \{edge\} \{edge\} \{long - edge\} 1)" savecurrent=false}
 C {lab_pin.sym} 0 -230 0 1 {name=lVlongp lab=ph_long}
 C {lab_pin.sym} 0 -170 0 1 {name=lVlongm lab=0}
+C {vsource.sym} 100 -200 0 0 {name=Vgrid value="pulse(0 1 \{start + delay\} \{grid\} \{grid\} \{grid\} \{4*grid\} \{floor((edge + settle)/(4*grid) + 0.5)\})" savecurrent=false}
+C {lab_pin.sym} 100 -230 0 1 {name=lVgridp lab=grid_breaks}
+C {lab_pin.sym} 100 -170 0 1 {name=lVgridm lab=0}
+C {vsource.sym} 200 -200 0 0 {name=Vinstant value="pulse(0 1 \{start + short\} \{edge\} \{edge\} \{long - short - edge\} 1)" savecurrent=false}
+C {lab_pin.sym} 200 -230 0 1 {name=lVinstantp lab=sample_breaks}
+C {lab_pin.sym} 200 -170 0 1 {name=lVinstantm lab=0}
 C {code.sym} -400 2200 0 0 {name=banner only_toplevel=false place=header value="* ----------------------------------------------------------------------------
 * bootstrap_sample.spice  Charge sampled in a 250 ns PH1 against a long PH1
 * ----------------------------------------------------------------------------"}
@@ -207,8 +213,19 @@ C {code_shown.sym} -400 2300 0 0 {name=params only_toplevel=false place=header v
 .param long    = 5u
 .csparam sample_short = \{start + short\}
 .csparam sample_long  = \{start + long\}
-.csparam stop         = \{start + long + 20n\}
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+.csparam stop         = \{start + long + delay\}
+
+* Vgrid puts a breakpoint every grid step from the rise of PH1D until the
+* units have settled, and Vinstant one on each sampling instant. The falls
+* of PH1D come after the readings. The resolution run sets refine = 2.
+.param settle  = 15n
+.param refine  = 1
+.param grid    = \{0.25n/refine\}
+.csparam tstep        = \{grid\}
+.csparam tmax         = \{10n/refine\}
+
+* KLU halves the run time on the extracted cells
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9 klu
 
 * every unit starts from its previous reference
 .ic v(short_high_p0)=\{vrefp\} v(short_high_p1)=\{vrefp\} v(short_high_p2)=\{vrefp\} v(short_high_p3)=\{vrefp\}
@@ -221,143 +238,65 @@ C {code_shown.sym} -400 2300 0 0 {name=params only_toplevel=false place=header v
 .ic v(long_low_n0)=\{vrefn\} v(long_low_n1)=\{vrefn\} v(long_low_n2)=\{vrefn\} v(long_low_n3)=\{vrefn\}"}
 C {code_shown.sym} 400 2300 0 0 {name=control only_toplevel=false value=".control
   set numdgt = 12
+  set short = ( short_high_p0 short_high_p1 short_high_p2 short_high_p3 short_high_n0 short_high_n1 short_high_n2 short_high_n3 short_low_p0 short_low_p1 short_low_p2 short_low_p3 short_low_n0 short_low_n1 short_low_n2 short_low_n3 )
+  set long = ( long_high_p0 long_high_p1 long_high_p2 long_high_p3 long_high_n0 long_high_n1 long_high_n2 long_high_n3 long_low_p0 long_low_p1 long_low_p2 long_low_p3 long_low_n0 long_low_n1 long_low_n2 long_low_n3 )
 
-  * sampling instant: PH1 falls, PH1D still high
-  tran 1n $&stop 0 1n
-  meas tran short_high_p0 find v(short_high_p0) at=$&sample_short
-  meas tran long_high_p0 find v(long_high_p0) at=$&sample_long
-  meas tran short_high_p1 find v(short_high_p1) at=$&sample_short
-  meas tran long_high_p1 find v(long_high_p1) at=$&sample_long
-  meas tran short_high_p2 find v(short_high_p2) at=$&sample_short
-  meas tran long_high_p2 find v(long_high_p2) at=$&sample_long
-  meas tran short_high_p3 find v(short_high_p3) at=$&sample_short
-  meas tran long_high_p3 find v(long_high_p3) at=$&sample_long
-  meas tran short_high_n0 find v(short_high_n0) at=$&sample_short
-  meas tran long_high_n0 find v(long_high_n0) at=$&sample_long
-  meas tran short_high_n1 find v(short_high_n1) at=$&sample_short
-  meas tran long_high_n1 find v(long_high_n1) at=$&sample_long
-  meas tran short_high_n2 find v(short_high_n2) at=$&sample_short
-  meas tran long_high_n2 find v(long_high_n2) at=$&sample_long
-  meas tran short_high_n3 find v(short_high_n3) at=$&sample_short
-  meas tran long_high_n3 find v(long_high_n3) at=$&sample_long
-  meas tran short_low_p0 find v(short_low_p0) at=$&sample_short
-  meas tran long_low_p0 find v(long_low_p0) at=$&sample_long
-  meas tran short_low_p1 find v(short_low_p1) at=$&sample_short
-  meas tran long_low_p1 find v(long_low_p1) at=$&sample_long
-  meas tran short_low_p2 find v(short_low_p2) at=$&sample_short
-  meas tran long_low_p2 find v(long_low_p2) at=$&sample_long
-  meas tran short_low_p3 find v(short_low_p3) at=$&sample_short
-  meas tran long_low_p3 find v(long_low_p3) at=$&sample_long
-  meas tran short_low_n0 find v(short_low_n0) at=$&sample_short
-  meas tran long_low_n0 find v(long_low_n0) at=$&sample_long
-  meas tran short_low_n1 find v(short_low_n1) at=$&sample_short
-  meas tran long_low_n1 find v(long_low_n1) at=$&sample_long
-  meas tran short_low_n2 find v(short_low_n2) at=$&sample_short
-  meas tran long_low_n2 find v(long_low_n2) at=$&sample_long
-  meas tran short_low_n3 find v(short_low_n3) at=$&sample_short
-  meas tran long_low_n3 find v(long_low_n3) at=$&sample_long
+  * The second run halves every step and tightens reltol and vntol
+  * tenfold. abstol stays, because 1e-16 A stalled the run for over ten
+  * minutes.
+  foreach refine 1 2
+    if $refine = 2
+      alterparam refine = 2
+      reset
+      option reltol=1e-7 vntol=1e-10
+    end
+    save time $short $long in_high in_low
+    tran $&tstep $&stop 0 $&tmax
 
-  * P less N half, each at its worst, so twice one unit's error
-  let error = vector(16)
-  let error[0] = abs(short_high_p0 - long_high_p0)
-  let error[1] = abs(short_high_p1 - long_high_p1)
-  let error[2] = abs(short_high_p2 - long_high_p2)
-  let error[3] = abs(short_high_p3 - long_high_p3)
-  let error[4] = abs(short_high_n0 - long_high_n0)
-  let error[5] = abs(short_high_n1 - long_high_n1)
-  let error[6] = abs(short_high_n2 - long_high_n2)
-  let error[7] = abs(short_high_n3 - long_high_n3)
-  let error[8] = abs(short_low_p0 - long_low_p0)
-  let error[9] = abs(short_low_p1 - long_low_p1)
-  let error[10] = abs(short_low_p2 - long_low_p2)
-  let error[11] = abs(short_low_p3 - long_low_p3)
-  let error[12] = abs(short_low_n0 - long_low_n0)
-  let error[13] = abs(short_low_n1 - long_low_n1)
-  let error[14] = abs(short_low_n2 - long_low_n2)
-  let error[15] = abs(short_low_n3 - long_low_n3)
-  let sample_err_uv = 2e6*vecmax(error)
-  print sample_err_uv
+    * A meas result keeps 7 digits, 1 uV at the high end, so each node is
+    * read from its vector between the time points around its instant. A
+    * reading that fails is not counted.
+    let index = vector(length(time))
+    let reading = vector(34)
+    let taken = 0
+    let n = 0
+    foreach node $short $long in_high in_low
+      let instant = sample_long
+      if n < 16
+        let instant = sample_short
+      end
+      let k = vecmax(index*(time le instant))
+      unlet value
+      let value = v($node)[k] + (instant - time[k])/(time[k + 1] - time[k])*(v($node)[k + 1] - v($node)[k])
+      let reading[n] = value
+      let taken = taken + 1 + 0*value
+      let n = n + 1
+    end
 
-  * long samples against the input, which a switch that never closes misses
-  meas tran input_high find v(in_high) at=$&sample_long
-  meas tran input_low find v(in_low) at=$&sample_long
-  let offset = vector(16)
-  let offset[0] = abs(long_high_p0 - input_high)
-  let offset[1] = abs(long_high_p1 - input_high)
-  let offset[2] = abs(long_high_p2 - input_high)
-  let offset[3] = abs(long_high_p3 - input_high)
-  let offset[4] = abs(long_high_n0 - input_high)
-  let offset[5] = abs(long_high_n1 - input_high)
-  let offset[6] = abs(long_high_n2 - input_high)
-  let offset[7] = abs(long_high_n3 - input_high)
-  let offset[8] = abs(long_low_p0 - input_low)
-  let offset[9] = abs(long_low_p1 - input_low)
-  let offset[10] = abs(long_low_p2 - input_low)
-  let offset[11] = abs(long_low_p3 - input_low)
-  let offset[12] = abs(long_low_n0 - input_low)
-  let offset[13] = abs(long_low_n1 - input_low)
-  let offset[14] = abs(long_low_n2 - input_low)
-  let offset[15] = abs(long_low_n3 - input_low)
-  let sample_offset_uv = 2e6*vecmax(offset)
-  print sample_offset_uv
-
-
-  * first long run kept for the resolution
-  let first = vector(16)
-  let first[0] = long_high_p0
-  let first[1] = long_high_p1
-  let first[2] = long_high_p2
-  let first[3] = long_high_p3
-  let first[4] = long_high_n0
-  let first[5] = long_high_n1
-  let first[6] = long_high_n2
-  let first[7] = long_high_n3
-  let first[8] = long_low_p0
-  let first[9] = long_low_p1
-  let first[10] = long_low_p2
-  let first[11] = long_low_p3
-  let first[12] = long_low_n0
-  let first[13] = long_low_n1
-  let first[14] = long_low_n2
-  let first[15] = long_low_n3
+    * kept in const, where the second run leaves them
+    set run = $curplot
+    setplot const
+    let reading$refine = \{$run\}.reading
+    let taken$refine = \{$run\}.taken
+    setplot $run
+  end
   setplot const
-  let kept = tran1.first
 
-  * long run again with half the time step
-  tran 0.5n $&stop 0 0.5n
-  meas tran again_high_p0 find v(long_high_p0) at=$&sample_long
-  meas tran again_high_p1 find v(long_high_p1) at=$&sample_long
-  meas tran again_high_p2 find v(long_high_p2) at=$&sample_long
-  meas tran again_high_p3 find v(long_high_p3) at=$&sample_long
-  meas tran again_high_n0 find v(long_high_n0) at=$&sample_long
-  meas tran again_high_n1 find v(long_high_n1) at=$&sample_long
-  meas tran again_high_n2 find v(long_high_n2) at=$&sample_long
-  meas tran again_high_n3 find v(long_high_n3) at=$&sample_long
-  meas tran again_low_p0 find v(long_low_p0) at=$&sample_long
-  meas tran again_low_p1 find v(long_low_p1) at=$&sample_long
-  meas tran again_low_p2 find v(long_low_p2) at=$&sample_long
-  meas tran again_low_p3 find v(long_low_p3) at=$&sample_long
-  meas tran again_low_n0 find v(long_low_n0) at=$&sample_long
-  meas tran again_low_n1 find v(long_low_n1) at=$&sample_long
-  meas tran again_low_n2 find v(long_low_n2) at=$&sample_long
-  meas tran again_low_n3 find v(long_low_n3) at=$&sample_long
-  let change = vector(16)
-  let change[0] = abs(again_high_p0 - const.kept[0])
-  let change[1] = abs(again_high_p1 - const.kept[1])
-  let change[2] = abs(again_high_p2 - const.kept[2])
-  let change[3] = abs(again_high_p3 - const.kept[3])
-  let change[4] = abs(again_high_n0 - const.kept[4])
-  let change[5] = abs(again_high_n1 - const.kept[5])
-  let change[6] = abs(again_high_n2 - const.kept[6])
-  let change[7] = abs(again_high_n3 - const.kept[7])
-  let change[8] = abs(again_low_p0 - const.kept[8])
-  let change[9] = abs(again_low_p1 - const.kept[9])
-  let change[10] = abs(again_low_p2 - const.kept[10])
-  let change[11] = abs(again_low_p3 - const.kept[11])
-  let change[12] = abs(again_low_n0 - const.kept[12])
-  let change[13] = abs(again_low_n1 - const.kept[13])
-  let change[14] = abs(again_low_n2 - const.kept[14])
-  let change[15] = abs(again_low_n3 - const.kept[15])
-  let sample_resolution_uv = 2e6*vecmax(change)
-  print sample_resolution_uv
+  if taken1 + taken2 < 68
+    echo Error: only $&taken1 and $&taken2 of 34 nodes read
+  else
+    * P less N half, each at its worst, so twice one unit's error
+    let sample_err_uv = 2e6*vecmax(abs(reading1[0,15] - reading1[16,31]))
+    print sample_err_uv
+
+    * long samples against the input, which a switch that never closes misses
+    let high_offset = vecmax(abs(reading1[16,23] - reading1[32]))
+    let low_offset = vecmax(abs(reading1[24,31] - reading1[33]))
+    let sample_offset_uv = 2e6*max(high_offset, low_offset)
+    print sample_offset_uv
+
+    * every sample of the second run against the first
+    let sample_resolution_uv = 2e6*vecmax(abs(reading2[0,31] - reading1[0,31]))
+    print sample_resolution_uv
+  end
 .endc"}
