@@ -139,6 +139,15 @@ def test_selection_counts_parallel_devices(case):
     assert voltages.count(selected(netlist)) == 4
 
 
+@pytest.mark.parametrize("multiplier", ["m=two", "m=1.5", "m=0"])
+def test_garbled_multiplier_fails(case, multiplier):
+    netlist = case("switch_select_case.spice", ("B1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                                                f"B1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 "
+                                                f"{multiplier}"))
+    with pytest.raises(VoltageError, match="multiplier"):
+        selected(netlist)
+
+
 def test_fewer_devices_than_the_schematic_fail():
     found = selected()
     voltages.require(found, 2, "input switches")

@@ -37,6 +37,6 @@ which CI prints at the end of every run.
 | xschem/ | schematics and symbols of every cell |
 | benches/ | the command benches: the DAC array's weights and the modulator on it, the bootstrap's device voltages and gate couplings |
 | xschem/tb/ | testbench schematics, netlisted by `make benches` into build/benches |
-| signoff/ | sign-off configurations, locked limits and the pending list |
+| signoff/ | sign-off configurations, locked limits, the pending list and the records of rows out of reach (attempts/) |
 | tests/ | pytest tests, own cases and planted faults |
 | doc/ | datasheets and the design review table |
