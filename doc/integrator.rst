@@ -1833,9 +1833,10 @@ than removes it, as the following record of the attempts shows.
 With its own well, MPC's source stays shut when TOP dips, because CWELL is
 then tied to VDD, but its drain opens when PH1D rises: TOP climbs from VDD to
 about IN + VDD in a nanosecond, and the pfet from TOP to CWELL conducts only
-once TOP is a threshold above VDD. Wider pfets move the figure little (a
-scratch run at tt on the extracted netlist with the devices added by hand
-read 0.476 V with 0.42 um and 0.421 V with 0.84 um). The drawn cell kept
+once TOP is a threshold above VDD. Wider pfets move the figure little
+(scratch runs at tt on the present cell's extracted netlist, with the two
+pfets and 6 fF from CWELL to VSS added to it, read 0.476 V with 0.42 um and
+0.421 V with 0.84 um). The drawn cell kept
 every other row of the bootstrap and read 0.331 V, 0.345 V, 0.348 V and
 0.363 V at tt, ss_hot, ff_cold and ss_lowrc_125, against 0.323 V, 0.302 V,
 0.368 V and 0.359 V for the present cell, a gain of 5 mV on the worst corner
