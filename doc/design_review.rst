@@ -411,10 +411,13 @@ change and raised five findings. They are listed in the following table.
        holds (``tests/test_voltages.py``, ``tests/test_bootstrap_bench.py``).
        The rows ``bootstrap_switch_vgs``, ``bootstrap_switch_vgd`` and
        ``bootstrap_switch_vds`` hold them to 1.98 V at every corner and are
-       met in ``signoff run signoff/integrator.toml`` of 2026-12-21 (the
-       integrator's datasheet, Section 4.6). The three rows of the whole
-       cell carry their records as out of reach. The integrator's own
-       switches wait for the integrator.
+       met (1.931 V at worst, Vgd at ss_hot) in the CI run of a fresh clone
+       at d6f4b78 on 2026-12-21 (the integrator's datasheet, Section 4.6).
+       In the same run the fault ``bootstrap_switch_overstress``, with
+       narrow input switches and a fast boost, was caught on
+       ``bootstrap_switch_vgd`` with 2.053 V to 2.188 V. The three rows of
+       the whole cell carry their records as out of reach. The integrator's
+       own switches wait for the integrator.
    * - IR-05
      - Slew estimate uses the tail current, but the folded branch limits it
      - The output whose input device gains current can source only its

@@ -1686,8 +1686,9 @@ junction below, and it leaves 49 mV to the limit at ss_hot. The fault ``bootstra
 (``tests/faults/bootstrap_switch_overstress.patch``) draws the input switches
 at 0.42 um and MPG at 4/0.15 um, so that GATE rises before the narrow
 switches have pulled their units from VREFN, and it must fail
-``bootstrap_switch_vgd``. A scratch run of the extracted netlist with these
-devices resized read 2.063 V at tt.
+``bootstrap_switch_vgd``. The CI run of a fresh clone at d6f4b78 on
+2026-12-21 caught it there at every corner, with 2.119 V, 2.188 V, 2.053 V
+and 2.134 V at tt, ss_hot, ff_cold and ss_lowrc_125.
 
 The figures of the whole cell, from the same run, are listed in the
 following table.
@@ -1843,3 +1844,57 @@ every other row of the bootstrap and read 0.331 V, 0.345 V, 0.348 V and
 for two devices and 16 % more area. It was taken out again. Any well of MPC
 leaves MPG's junction and the clock stages' excursions, so the forward row is
 out of reach for this bootstrap at VDD = 1.98 V.
+
+5 Run times
+===========
+
+The benches of ``signoff/integrator.toml`` run at every corner, the mismatch
+rows on fixed seeds, with one ngspice thread a run. Their times in the CI run
+of a fresh clone at d6f4b78 on two cores (``taskset -c 0,1 bash .ci/run``,
+2026-12-21), taken from the times of each run's files, are listed in the
+following table. Both sign-off runs shared the two cores, so each run's wall
+time is up to twice its time on a free core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 24 34
+
+   * - Bench
+     - Runs
+     - Longest run (s)
+     - All runs (s)
+   * - ota_ac
+     - 4
+     - 64
+     - 162
+   * - ota_startup
+     - 4
+     - 53
+     - 208
+   * - dac_mc
+     - 50
+     - 1.7
+     - 45
+   * - dac_weights
+     - 4
+     - 1.7
+     - 7
+   * - dac_modulator
+     - 24
+     - 16.5
+     - 350
+   * - bootstrap_sample
+     - 4
+     - 70
+     - 265
+   * - bootstrap_voltage
+     - 4
+     - 213
+     - 597
+   * - rings_bootstrap
+     - 4
+     - 1.6
+     - 6
+
+The spec stage took 844 s and the faults stage 390 s for its four faults,
+beside the primitives' run, and the whole CI run took 1413.5 s.

@@ -1480,3 +1480,48 @@ The hand total lies 1 % under the schematic bench, so a factor of 2 in
 width, mobility or overdrive would show plainly. The extracted netlist adds
 79 ohm of contacts and wiring, which Magic extracts with ``parasitics =
 "rc"``.
+
+11 Run times
+============
+
+The benches of ``signoff/primitives.toml`` run at the three sign-off corners,
+the mismatch rows on fixed seeds, with one ngspice thread a run. Their times
+in the CI run of a fresh clone at d6f4b78 on two cores (``taskset -c 0,1
+bash .ci/run``, 2026-12-21), taken from the times of each run's files, are
+listed in the following table. The integrator's sign-off run shared the two
+cores, so each run's wall time is up to twice its time on a free core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 24 34
+
+   * - Bench
+     - Runs
+     - Longest run (s)
+     - All runs (s)
+   * - mim_ac
+     - 3
+     - 1.0
+     - 3
+   * - mirror_dc
+     - 3
+     - 72
+     - 143
+   * - pair_mc
+     - 30
+     - 68
+     - 1052
+   * - res_dc
+     - 33
+     - 1.3
+     - 38
+   * - tg_ron
+     - 33
+     - 5.6
+     - 147
+   * - rings (six cells)
+     - 18
+     - 1.7
+     - 29
+
+The spec stage took 729 s and the faults stage 30 s.
