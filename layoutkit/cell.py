@@ -65,6 +65,13 @@ class Cell:
         self.pins.setdefault(net, []).append((layer, shape))
         return shape
 
+    def label(self, net, layer, x, y):
+        """Text naming the net under a point, with no pin shape."""
+        if not (tech.on_grid(x) and tech.on_grid(y)):
+            raise LayoutError(f"label {net} is off grid at ({x}, {y})")
+        self.top.shapes(self.layout.layer(*tech.LABEL[layer])).insert(
+            kdb.DText(net, kdb.DTrans(x, y)))
+
     # ---- Instances ------------------------------------------------------------
 
     def read_cell(self, gds):

@@ -139,6 +139,7 @@ def draw(netlist_path, name="ota"):
 
     left = tech.snap(layout.extent().left - STRAP_MARGIN)
     columns = rows.connect(layout, placed, ports, left=left)
+    rows.label(layout, placed, ports)
 
     # Each deep n-well's n-tap ring joins VDD in metal at its top left corner,
     # where no feed passes, and the VDD strap is drawn on to reach it.

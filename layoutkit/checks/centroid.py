@@ -10,16 +10,10 @@ from pathlib import Path
 import klayout.db as kdb
 
 from layoutkit import tech
+from layoutkit.checks.nets import Nets
 
 TOLERANCE = 0.0025        # half a grid step
 ROW_BIN = 0.5             # gates whose centres lie this close in y share a row
-
-CONDUCTORS = ["diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2",
-              "via2", "met3", "via3", "met4"]
-STACK = [("poly", "licon"), ("licon", "li"), ("tap", "licon"), ("li", "mcon"),
-         ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"), ("met2", "via2"),
-         ("via2", "met3"), ("met3", "via3"), ("via3", "met4")]
-
 
 class CentroidError(RuntimeError):
     """Matched devices that do not share one centroid, or a layout that cannot be measured."""
@@ -41,37 +35,22 @@ def gates(gds, cell=None):
     if top is None:
         raise CentroidError(f"layout {gds} has no cell {cell}")
 
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    regions = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
-               for name in CONDUCTORS}
-    gate = regions["poly"] & regions["diff"]
-    channel_ends = regions["diff"] - regions["poly"]
-    l2n.register(channel_ends, "sd")
-    l2n.connect(channel_ends)
-    l2n.connect(channel_ends, regions["licon"])
-    for name in CONDUCTORS:
-        if name != "diff":
-            l2n.connect(regions[name])
-    for lower, upper in STACK:
-        l2n.connect(regions[lower], regions[upper])
-    for metal in ("li", "met1", "met2", "met3", "met4"):
-        labels = l2n.make_text_layer(layout.layer(*tech.LABEL[metal]), metal + "_label")
-        l2n.connect(regions[metal], labels)
-    l2n.extract_netlist()
+    nets = Nets(layout, top)
+    gate = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"]))) & \
+        kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["diff"])))
 
     found = []
     dbu = layout.dbu
     for polygon in gate.each():
         box = polygon.bbox()
         middle = box.center()
-        gate_net = l2n.probe_net(regions["poly"], middle)
-        left = l2n.probe_net(channel_ends, kdb.Point(box.left - 5, middle.y))
-        right = l2n.probe_net(channel_ends, kdb.Point(box.right + 5, middle.y))
+        gate_net = nets.probe("wire", middle)
+        left = nets.probe("ends", kdb.Point(box.left - 5, middle.y))
+        right = nets.probe("ends", kdb.Point(box.right + 5, middle.y))
         if gate_net is None or left is None or right is None:
             raise CentroidError(f"gate at ({middle.x * dbu:.3f}, {middle.y * dbu:.3f}) "
                                 "has no source or drain beside it")
-        ends = frozenset((left.expanded_name(), right.expanded_name()))
-        found.append((gate_net.expanded_name(), ends, middle.x * dbu, middle.y * dbu,
+        found.append((gate_net, frozenset((left, right)), middle.x * dbu, middle.y * dbu,
                       polygon.area() * dbu * dbu))
     if not found:
         raise CentroidError(f"layout {gds} has no transistor gate")

@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from layoutkit import tech
+from layoutkit.checks.nets import Nets
 
 LIST = Path(__file__).with_name("rings.toml")
 
@@ -26,14 +27,6 @@ ATTACH = 1.0
 
 # every point of a ring lies this close to a licon and to an mcon
 CUT_REACH = 0.5
-
-CONDUCTORS = ["diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2",
-              "via2", "met3", "via3", "met4"]
-STACK = [("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
-         ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"), ("met2", "via2"),
-         ("via2", "met3"), ("met3", "via3"), ("via3", "met4")]
-LABELLED = ["li", "met1", "met2", "met3", "met4"]
-
 
 class RingError(RuntimeError):
     """A layout or a ring list that cannot be checked."""
@@ -159,32 +152,11 @@ class Extraction:
         self.shapes = {name: kdb.Region(top.begin_shapes_rec(layout.layer(*number))).merged()
                        for name, number in tech.LAYERS.items()}
         self.gates = self.shapes["poly"] & self.shapes["diff"]
-
-        self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-        l2n = self.l2n
-        conductors = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
-                      for name in CONDUCTORS}
-        conductors["ends"] = conductors["diff"] - conductors["poly"]
-        l2n.register(conductors["ends"], "ends")
-        l2n.connect(conductors["ends"])
-        l2n.connect(conductors["ends"], conductors["licon"])
-        for name in CONDUCTORS:
-            if name != "diff":
-                l2n.connect(conductors[name])
-        for lower, upper in STACK:
-            l2n.connect(conductors[lower], conductors[upper])
-        for metal in LABELLED:
-            labels = l2n.make_text_layer(layout.layer(*tech.LABEL[metal]), metal + "_label")
-            l2n.connect(conductors[metal], labels)
-        l2n.extract_netlist()
-        self.conductors = conductors
+        self.nets = Nets(layout, top)
 
     def net(self, layer, point):
         """Label of the net under a point, or its number where it has none."""
-        net = self.l2n.probe_net(self.conductors[layer], point)
-        if net is None:
-            return None
-        return net.name or net.expanded_name()
+        return self.nets.probe("wire" if layer == "poly" else layer, point)
 
 
 def inside_point(region):

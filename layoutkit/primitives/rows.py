@@ -563,6 +563,18 @@ def moved(row, dx, dy):
                    ends={net: shift_x(x) for net, x in row.ends.items()})
 
 
+def label(cell, rows, ports=()):
+    """A metal2 label on one track of every net that is no port, so that the
+    layout's inner nets carry their schematic names."""
+    named = set(ports)
+    for row in rows:
+        for net, y in list(row.sd_tracks.items()) + list(row.gate_tracks.items()):
+            if net in named:
+                continue
+            named.add(net)
+            cell.label(net, "met2", tech.snap(row.starts.get(y, row.left) + TRACK_WIDTH), y)
+
+
 def connect(cell, rows, ports, left=None):
     """Straps on metal3 for nets on more than one track, and a pin for each port.
     The first strap column stands at left, one offset left of the rows by default."""
