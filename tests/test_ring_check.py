@@ -393,18 +393,125 @@ def test_joined_blocks_are_refused(layouts, tmp_path):
         check.check(write(copy_of(layouts, "nested"), tmp_path), lists)
 
 
+# ---- Blocks of one kind of device --------------------------------------------
+
+def typed(blocks, boundary=("VSS",)):
+    return check.parse("cell", {"boundary": list(boundary), "blocks": blocks,
+                                "ring": [dict(TABLES["guarded"]["ring"][0], around=["n"])]})
+
+
+@pytest.mark.parametrize("blocks, words", [
+    ({"n": {"nets": ["A"], "devices": "cmos"}}, "has devices"),
+    ({"n": {"nets": ["A"], "devices": "nmos", "extra": 1}}, "unknown keys"),
+    ({"n": {"devices": "nmos"}}, "list of names"),
+    ({"n": {"nets": ["A"], "devices": "nmos"}, "p": ["B"]}, "either every block"),
+    ({"n": {"nets": ["A"], "devices": "nmos"}, "p": {"nets": ["A"], "devices": "nmos"}},
+     "is in blocks"),
+])
+def test_list_refuses_bad_block(blocks, words):
+    with pytest.raises(check.RingError, match=words):
+        typed(blocks)
+
+
+def test_blocks_join_devices_of_their_kind_only():
+    # the NMOS and the PMOS of a stage share net X, and each block names one kind
+    listed = typed({"n": {"nets": ["A"], "devices": "nmos"},
+                    "p": {"nets": ["B"], "devices": "pmos"}})
+    for first, second in (("nmos", "pmos"), ("pmos", "nmos")):
+        nets = {"nmos": {"A", "X"}, "pmos": {"B", "X"}}
+        found = [check.Device(box(0, 1000), frozenset(nets[first]), kind=first),
+                 check.Device(box(5000, 6000), frozenset(nets[second]), kind=second),
+                 check.Device(box(10000, 11000), frozenset({"X"}), kind="nmos")]
+        check.assign(found, listed, tech.DBU)
+        assert [device.block for device in found] == [first[0], second[0], "n"]
+
+    # without kinds, X joins them into one group that touches both blocks
+    plain = typed({"n": ["A"], "p": ["B"]})
+    found = [check.Device(box(0, 1000), frozenset({"A", "X"}), kind="nmos"),
+             check.Device(box(5000, 6000), frozenset({"B", "X"}), kind="pmos")]
+    with pytest.raises(check.RingError, match="joined"):
+        check.assign(found, plain, tech.DBU)
+
+
+def test_dummy_joins_block_of_its_kind():
+    listed = typed({"n": {"nets": ["A"], "devices": "nmos"},
+                    "p": {"nets": ["B"], "devices": "pmos"}})
+    found = [check.Device(box(0, 1000), frozenset({"A"}), kind="nmos"),
+             check.Device(box(1100, 2000), frozenset({"B"}), kind="pmos"),
+             check.Device(box(2100, 3000), frozenset({"VSS"}), kind="nmos")]
+    check.assign(found, listed, tech.DBU)
+    # the PMOS is nearer, the NMOS is within reach
+    assert found[2].block == "n"
+
+
+def test_device_of_no_kind_is_refused():
+    listed = typed({"n": {"nets": ["A"], "devices": "nmos"}})
+    found = [check.Device(box(0, 1000), frozenset({"A"}), kind=None)]
+    with pytest.raises(check.RingError, match="neither NMOS nor PMOS"):
+        check.assign(found, listed, tech.DBU)
+
+
+# ---- OTA --------------------------------------------------------------------
+
+OTA_PATCH = ROOT / "tests" / "faults" / "ota_deep_nwell_removed.patch"
+OTA_SCRIPT = ("import sys; from layoutkit.blocks import ota; "
+              "ota.draw(sys.argv[1]).write(sys.argv[2])")
+
+
+@pytest.fixture(scope="module")
+def ota_netlist():
+    subprocess.run(["make", "-s", "build/netlist/ota.spice"], cwd=ROOT, check=True,
+                   capture_output=True)
+    return ROOT / "build" / "netlist" / "ota.spice"
+
+
+def draw_ota(folder, netlist, patch=None):
+    """The OTA drawn by the library, or by a patched copy of it."""
+    source = ROOT
+    if patch:
+        source = folder / "copy"
+        shutil.copytree(ROOT / "layoutkit", source / "layoutkit")
+        subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=source, check=True)
+    gds = folder / "ota.gds"
+    environment = {**os.environ, "PYTHONPATH": str(source),
+                   "LAYOUTKIT_BUILD": str(ROOT / "build")}
+    subprocess.run([sys.executable, "-c", OTA_SCRIPT, str(netlist), str(gds)], cwd=folder,
+                   env=environment, check=True)
+    return gds
+
+
+def test_ota_rings_are_found(ota_netlist, tmp_path):
+    report = check.check(draw_ota(tmp_path, ota_netlist))
+    assert report.missing == 0
+    gaps = {result.expected.name: result.gap for result in report.results}
+    # the core's NMOS rows sit 2.63 um inside their p-well ring, as the pair's do
+    assert gaps["core_pwell"] == pytest.approx(2.630, abs=0.001)
+    assert gaps["core_pwell"] < gaps["core_well"] < gaps["core_substrate"] < gaps["core_guard"]
+
+
+def test_ota_without_deep_nwell_is_caught(ota_netlist, tmp_path):
+    report = check.check(draw_ota(tmp_path, ota_netlist, OTA_PATCH))
+    assert report.missing == 2
+    lost = missing(report)
+    assert set(lost) == {"core_well", "bias_well"}
+    assert all("no deep n-well" in why for why in lost.values())
+
+
 # ---- The library's list -----------------------------------------------------
 
 def test_library_list_names_every_ring_cell():
     lists = check.load()
     ringed = {name: family for name, (family, _) in CELLS.items() if family in ("ring", "dnw")}
 
-    # blocks of the integrator with a ring of their own
+    # blocks of the integrator with rings of their own
     ringed["bootstrap"] = "ring"
+    ringed["ota"] = "ota"
     assert set(lists) == set(ringed)
     for name, family in ringed.items():
         kinds = [ring.kind for ring in lists[name].rings]
-        assert kinds == (["ptap"] if family == "ring" else ["ptap", "dnw", "ptap"])
+        expected = {"ring": ["ptap"], "dnw": ["ptap", "dnw", "ptap"],
+                    "ota": ["ptap", "dnw", "ptap", "ptap"] * 2}[family]
+        assert kinds == expected
 
 
 # ---- Planted fault ----------------------------------------------------------

@@ -16,14 +16,18 @@ from layoutkit.checks.nets import Nets
 
 LIST = Path(__file__).with_name("rings.toml")
 
+# kinds of device a block may be limited to, by the implant over the gate
+DEVICES = {"nmos": "nsdm", "pmos": "psdm"}
+
 # kind of ring: its tap implant and its description
 KINDS = {"ptap": ("psdm", "p-tap ring"),
          "dnw":  ("nsdm", "n-tap ring on an n-well ring over deep n-well")}
 
 # A device on none of a block's nets (a dummy, or a device on boundary nets
 # only) joins the block of the nearest device within this distance, so the
-# dummies at the ends of a row count as part of their block.
-ATTACH = 1.0
+# dummies at the ends of a row count as part of their block. A tap column
+# between a dummy and its neighbour leaves up to 1.1 um.
+ATTACH = 1.5
 
 # every point of a ring lies this close to a licon and to an mcon
 CUT_REACH = 0.5
@@ -50,6 +54,7 @@ class RingList:
     boundary: frozenset
     blocks: dict
     rings: list
+    devices: dict = field(default_factory=dict)   # block: "nmos" or "pmos", where given
 
 
 def _strings(value, what):
@@ -71,17 +76,32 @@ def parse(cell, table):
         raise RingError(f"ring list entry {cell} is not a table")
     _unknown(table, ["boundary", "blocks", "ring"], f"cell {cell}")
     boundary = frozenset(_strings(table.get("boundary"), f"{cell}: boundary"))
-    blocks = table.get("blocks")
-    if not isinstance(blocks, dict) or not blocks:
+    entries = table.get("blocks")
+    if not isinstance(entries, dict) or not entries:
         raise RingError(f"{cell}: blocks must name each block with its own nets")
+    blocks, devices = {}, {}
+    for block, entry in entries.items():
+        if isinstance(entry, dict):
+            _unknown(entry, ["nets", "devices"], f"{cell}: block {block}")
+            if entry.get("devices") not in DEVICES:
+                raise RingError(f"{cell}: block {block} has devices {entry.get('devices')!r}, "
+                                f"not one of {', '.join(DEVICES)}")
+            devices[block] = entry["devices"]
+            entry = entry.get("nets")
+        blocks[block] = _strings(entry, f"{cell}: nets of block {block}")
+    if devices and len(devices) != len(blocks):
+        raise RingError(f"{cell}: either every block names its kind of devices or none does")
+
+    # blocks of different kinds of device may share a net
     owner = {}
     for block, nets in blocks.items():
-        for net in _strings(nets, f"{cell}: nets of block {block}"):
+        for net in nets:
             if net in boundary:
                 raise RingError(f"{cell}: net {net} of block {block} is a boundary net")
-            if net in owner:
-                raise RingError(f"{cell}: net {net} is in blocks {owner[net]} and {block}")
-            owner[net] = block
+            key = (devices.get(block), net)
+            if key in owner:
+                raise RingError(f"{cell}: net {net} is in blocks {owner[key]} and {block}")
+            owner[key] = block
 
     entries = table.get("ring")
     if not isinstance(entries, list) or not entries:
@@ -109,7 +129,8 @@ def parse(cell, table):
         if isinstance(within, bool) or not isinstance(within, (int, float)) or within <= 0:
             raise RingError(f"{what} needs a distance limit 'within' in um, over zero")
         rings.append(Expected(name, kind, net, around, float(within)))
-    return RingList(cell, boundary, {b: frozenset(n) for b, n in blocks.items()}, rings)
+    return RingList(cell, boundary, {b: frozenset(n) for b, n in blocks.items()}, rings,
+                    devices)
 
 
 def load(path=LIST):
@@ -171,14 +192,17 @@ def inside_point(region):
 # gate (poly over diffusion) is a device whose nets are read from the layout
 # and its labels. The list names each block's own nets, and a block is every
 # device reached from those nets through nets that are not boundary nets
-# (supplies, and any net that joins two blocks). Devices left over, such as
-# shorted dummies, join the nearest block within ATTACH.
+# (supplies, and any net that joins two blocks). Where the list gives each
+# block its kind of device, only devices of that kind are joined, so the NMOS
+# of a stage can be told from its PMOS across the nets they share. Devices
+# left over, such as shorted dummies, join the nearest block within ATTACH.
 
 @dataclass
 class Device:
     box: kdb.Box
     nets: frozenset
     block: str = None
+    kind: str = None        # nmos or pmos, by the implant over the gate
 
 
 def devices(extraction):
@@ -195,7 +219,9 @@ def devices(extraction):
             nets.add(extraction.net("ends", point))
         nets.discard(None)
         extent = box + diff.interacting(gate).bbox() + poly.interacting(gate).bbox()
-        found.append(Device(extent, frozenset(nets)))
+        kinds = [kind for kind, implant in DEVICES.items()
+                 if not extraction.shapes[implant].interacting(gate).is_empty()]
+        found.append(Device(extent, frozenset(nets), kind=kinds[0] if len(kinds) == 1 else None))
     if not found:
         raise RingError("the layout has no transistor, so no block can be found")
     return found
@@ -209,7 +235,15 @@ def distance(first, second):
 
 def assign(found, listed, dbu):
     """Mark every device with its block, or leave it outside every block."""
-    owner = {net: block for block, nets in listed.blocks.items() for net in nets}
+    typed = bool(listed.devices)
+    owner = {(listed.devices.get(block), net): block
+             for block, nets in listed.blocks.items() for net in nets}
+    if typed:
+        odd = [device for device in found if device.kind is None]
+        if odd:
+            box = odd[0].box.to_dtype(dbu)
+            raise RingError(f"the device at ({box.left:g}, {box.bottom:g}) is neither NMOS nor "
+                            "PMOS, so it cannot join a block of one kind")
     parent = list(range(len(found)))
 
     def root(index):
@@ -221,7 +255,7 @@ def assign(found, listed, dbu):
     first_on = {}
     for index, device in enumerate(found):
         for net in device.nets - listed.boundary:
-            other = first_on.setdefault(net, index)
+            other = first_on.setdefault((device.kind if typed else None, net), index)
             parent[root(index)] = root(other)
     groups = {}
     for index in range(len(found)):
@@ -229,7 +263,8 @@ def assign(found, listed, dbu):
 
     for members in groups.values():
         nets = set().union(*(found[i].nets for i in members))
-        blocks = sorted({owner[net] for net in nets if net in owner})
+        kind = found[members[0]].kind if typed else None
+        blocks = sorted({owner[(kind, net)] for net in nets if (kind, net) in owner})
         if len(blocks) > 1:
             raise RingError(f"blocks {' and '.join(blocks)} are joined through their "
                             "devices' nets, so list the net that joins them as a boundary net")
@@ -246,6 +281,8 @@ def assign(found, listed, dbu):
         for members in loose:
             for i in members:
                 for device in placed:
+                    if typed and device.kind != found[i].kind:
+                        continue
                     gap = distance(found[i].box, device.box)
                     if gap <= reach and (best is None or gap < best[0]):
                         best = (gap, members, device.block)

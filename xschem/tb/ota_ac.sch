@@ -91,12 +91,18 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control
   let gain = vdb(outp, outn)
   let phase = 180/pi*cph(v(outp) - v(outn))
   meas ac gain_db find gain at=0.1
-  meas ac ugf when gain=0
-  meas ac phase_ugf find phase at=ugf
-  let pm = 180 + phase_ugf
-  let ugf_mhz = ugf/1e6
-  echo pm_deg = $&pm
-  echo ugf_mhz = $&ugf_mhz
+  let sense = 180/pi*ph(v(outp) - v(outn))
+  meas ac sense_deg find sense at=0.1
+  if gain[0] > 0
+    meas ac ugf when gain=0
+    meas ac phase_ugf find phase at=ugf
+    let pm = 180 + phase_ugf
+    let ugf_mhz = ugf/1e6
+    echo pm_deg = $&pm
+    echo ugf_mhz = $&ugf_mhz
+  else
+    echo the gain at 0.1 Hz is below 0 dB, so it has no unity-gain frequency
+  end
   alterparam vshift = 0.5
   reset
   ac dec 20 0.1 10
