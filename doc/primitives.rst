@@ -755,9 +755,13 @@ The block that a ring guards is found from its devices, not from the ring
 code. Every gate (poly over diffusion) is a device, named by the nets of its
 gate and of the diffusion on both sides. The list names each block by its own
 nets, and a block is every device reached from those nets through nets that
-are not boundary nets (VSS and VDD in the library). Devices on boundary nets
-only, such as the shorted dummies at the ends of a row, join the block of the
-nearest device within 1 um. A ring must enclose every device of its blocks and
+are not boundary nets (VSS and VDD in the library). Where the NMOS and PMOS
+of a stage share nets, as in the OTA, each block of the list names its kind
+of device as well, and only devices of that kind are joined. The kind is read
+from the implant over the gate. Devices on boundary nets only, such as the
+shorted dummies at the ends of a row, join the block of the nearest device of
+their kind within 1.5 um, which spans the tap column that can stand between a
+dummy and its neighbour. A ring must enclose every device of its blocks and
 no device of another listed block, and on its farthest side its inner edge
 must lie within the entry's limit of the blocks' devices. The entries are
 matched to rings one to one, the tightest limit first, so no ring counts for
@@ -765,6 +769,11 @@ two entries. An outer ring therefore cannot stand in for a deleted inner one:
 it is either past the inner entry's limit or it encloses another block. The
 same list format holds several blocks and a ring around a group of them, which
 is what the integrator's layout check needs.
+
+The extraction that names the nets stops poly at the res_high_po marker and
+lets a via3 on a MIM plate reach the plate only, so neither a resistor body
+nor a capacitor joins its two nets. The centroid check of section 6 uses the
+same extraction.
 
 Given the extracted netlist of the same cell (``--netlist``), the check also
 requires that it holds the cell and exactly as many transistors as the GDS, so
