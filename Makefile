@@ -69,13 +69,15 @@ layouts: $(NETLIST_FILES)
 	$(PYTHON) -m layoutkit.library $(NETLISTS) $(LAYOUTS)
 	$(PYTHON) -m layoutkit.blocks $(NETLISTS) $(LAYOUTS)
 
-# every matched pair of device groups must share one centroid on the GDS
-# (the check reads transistor gates, so the MIM arrays and resistor strings
-# are left out, and their primitives refuse a pattern that is not
-# common-centroid; the bootstrap matches no devices)
-GATED := $(filter-out mim_% res_% dac_array bootstrap,$(CELLS) $(BLOCKS))
+# every matched pair of device groups must share one centroid on the GDS:
+# transistor gates in the gated cells, MIM units and resistor bodies in the
+# passive ones, whose instances come from their netlists (the OTA is both,
+# and the bootstrap matches no devices)
+GATED   := $(filter-out mim_% res_% dac_array bootstrap,$(CELLS) $(BLOCKS))
+PASSIVE := $(filter mim_% res_% dac_array ota,$(CELLS) $(BLOCKS))
 centroids: layouts
-	$(PYTHON) -m layoutkit.checks.centroid $(GATED:%=$(LAYOUTS)/%.gds)
+	$(PYTHON) -m layoutkit.checks.centroid $(GATED:%=$(LAYOUTS)/%.gds) \
+	  --netlists $(NETLISTS) --passives $(PASSIVE:%=$(LAYOUTS)/%.gds)
 
 # datasheet pictures, committed with this rule as their generator
 PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 res_ref tg_ref ota dac_array \

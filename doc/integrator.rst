@@ -238,8 +238,10 @@ stand in common-centroid rows of their own. The NMOS rows of the core and of
 the bias cell each sit in an isolated p-well over deep n-well, with the
 n-well ring tied to VDD, and the core and the bias cell each have their own
 p-tap ring on VSS. Nets that land on more than one track are joined by
-metal3 straps on the left. The centroid check measures 0.0 nm between the
-matched groups of every row (``make centroids``).
+metal3 straps on the left. The centroid check (``make centroids`` on
+2026-12-21) measures 0.0 nm between the matched gates of every row, and
+0.0 nm between the resistor bodies of S, N and P in the bias row, which it
+matches to the instances of ota_bias by the nets that the OTA labels.
 
 .. image:: figures/ota.png
    :width: 100%
@@ -491,7 +493,8 @@ and so do the integration units of the two halves, so a linear gradient
 cancels in every weight. The DAC units of each half share their centroid with
 that half's integration units, so a gradient leaves k1 alone as well. Every
 column holds the top plates of one net only, so no line of a summing node
-runs over a DAC unit.
+runs over a DAC unit. The centroid check measures the pairs and the
+integration units on the GDS (section 2.3).
 
 2.1 Ports
 ---------
@@ -627,6 +630,30 @@ Magic's full rules, and it matches its schematic in LVS, in ``signoff run
 signoff/integrator.toml`` (signoff 1.6c) on 2026-12-20. The extraction
 keeps capacitance only, because Magic's resistance extraction can fail on a
 cell with no MOS device.
+
+The centroid check (section 6 of the primitives' datasheet) finds every unit
+on the GDS by the nets of its plates and gives it to its instance. It takes
+each DAC pair and the integration units as one group each (A, B, C, E and
+F), so it confirms that the five groups share one centre, not that each half
+does on its own. ``make centroids`` on 2026-12-21 measured 0.0 nm.
+
+The planted fault ``tests/faults/dac_units_in_dummy_ring.patch`` moves CP0
+and CN1 from the top row one pitch up into the dummy ring, each with its
+own track and cuts, and draws the two dummies in their places. The array
+keeps its units and its extent but groups A and B rise by half a pitch. A
+copy of the project with the patch applied was built by ``make layouts``
+and passed ``signoff run signoff/integrator.toml --only drc,lvs -j 2`` on
+2026-12-21, with the DAC array clean in both DRC decks and matching its
+schematic in LVS. On that copy the fault's own command printed the
+following line and exited 1.
+
+.. code-block:: text
+
+   build/gds/dac_array.gds: passives FAIL matched groups are 5840.0 nm apart, more than 2.5 nm
+
+The 5840 nm is half of the 11.68 um row pitch. The fault is registered in
+``signoff/integrator.toml``, and the faults stage of a full sign-off run
+has not yet been run with it.
 
 2.4 Weights
 -----------

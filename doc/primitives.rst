@@ -499,23 +499,124 @@ against 1.82 mV, a difference that two sets of 30 samples can show.
 ================
 
 ``python3 -m layoutkit.checks.centroid`` extracts the connectivity of a GDS
-file with klayout.db, finds every gate (poly over diffusion), and names it by
-its gate net and the nets of the diffusion on both sides. Gates with the same
-three nets form a group, dummies are left out, and every row must hold at
-least two groups whose area-weighted centres lie within 2.5 nm of each other. ``make``
-runs it on every transistor cell before sign-off, and it measured 0.0 nm on
-all 19 and on the OTA. The MIM arrays and the res_high_po strings hold no
-gate, so they are left out, and their primitives check the centroid of every
-group on the pattern instead.
+file with klayout.db and finds the matched devices of a cell on it. Each
+group of matched devices gets the area-weighted centre of its pieces, and
+the groups that must share one centroid may lie at most 2.5 nm apart. The
+figure is the largest distance between two group centres. ``make
+centroids`` runs the check before sign-off, on the transistor gates of 19
+cells and the OTA, and on the MIM units and resistor bodies of the MIM
+arrays, the resistor strings, the DAC array and the OTA's bias resistors.
+A layout that cannot be read or measured fails, and the command exits 1 on
+any failure.
 
-The check was compared with a hand calculation on pair_n1. Its units are
-1.87 um wide on a 2.21 um pitch after a 0.75 um tap column, so the A units at
-places 1 and 4 centre on 0.75 + 2.5 x 2.21 + 0.935 = 7.21 um, and each side
-has 4.0 um2 of gate. The check measures 7.21 um and 4.0 um2. A planted fault
-(tests/faults/centroid_swap.patch) draws the second and third units of a row
-in each other's place. The check then finds the groups one pitch (2.21 um)
-apart and fails, in the unit tests and as a registered fault of the sign-off
-run.
+6.1 Gates
+---------
+
+Every gate (poly over diffusion) is named by its gate net and the nets of
+the diffusion on both sides. Gates with the same three nets form a group,
+dummies are left out, and every row must hold at least two groups.
+
+The gate check was compared with a hand calculation on pair_n1. Its units
+are 1.87 um wide on a 2.21 um pitch after a 0.75 um tap column, so the A
+units at places 1 and 4 centre on 0.75 + 2.5 x 2.21 + 0.935 = 7.21 um, and
+each side has 4.0 um2 of gate. The check measures 7.21 um and 4.0 um2. A
+planted fault (tests/faults/centroid_swap.patch) draws the second and third
+units of a row in each other's place. The check then finds the groups one
+pitch (2.21 um) apart and fails, in the unit tests and as a registered fault
+of the sign-off run.
+
+6.2 MIM units and resistor bodies
+---------------------------------
+
+Every capm shape is one MIM unit. Its top net is the net of the plate, and
+its bottom net that of the metal3 under the plate's centre. Every
+res_high_po marker shape (polyres, 66/13) is one resistor body, and its end
+nets are read on the poly just past both ends of its long side. The
+extraction stops poly at the marker and takes a via3 on a plate to the
+plate, not to the metal3 under it, so neither device shorts its own nets.
+
+Each piece is matched to the instance of the cell's netlist
+(build/netlist/CELL.spice, subcircuit ota_bias for the OTA) that has the
+same nets. A MIM unit's nets are taken in order, top plate first as LVS
+lists them, and a resistor's in either order. Dummies (every terminal on
+one net) and pieces with both nets on one net are left out, and every other
+instance must have exactly m pieces. The groups are those that the layout
+code draws: the groups option of each mim and res cell in
+``layoutkit/library.py``, ``GROUPS`` in ``layoutkit/blocks/dac_array.py``,
+and the groups of ``BIAS_RESISTORS`` in ``layoutkit/blocks/ota.py``. All
+groups of one cell must share one centroid.
+
+The check fails a cell in the cases listed in the following table, besides
+groups that lie too far apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - Reason
+   * - no GDS, a GDS that cannot be read, or one with no MIM unit or
+       resistor body
+     - there is nothing to measure
+   * - no netlist, or one that cannot be read
+     - the pieces cannot be matched
+   * - a piece on a net without a label (an extracted name such as $12)
+     - the net cannot be matched by name
+   * - a piece that matches no instance, or two instances on the same nets
+     - the piece cannot be given to one instance
+   * - an instance with a number of pieces other than its m, or a group
+       with no piece
+     - a unit is missing or extra
+   * - a cell that has no groups of passives in the layout code
+     - the cell's groups are unknown
+
+The check was compared with a hand calculation on mim_ratio8. Its 8 um units
+stand on a pitch of 13.00 um across and 11.68 um up (section 7.3), so the
+lone A unit lies two pitches from the lower left dummy in both axes, at the
+centre of the array. With that dummy's plate centred on (-0.73, 0) um, A
+lies at (-0.73 + 2 x 13.00, 2 x 11.68) = (25.27, 23.36) um. The check
+measures A there with 64 um2 of plate, and B at the same centre with
+512 um2. A planted fault
+(tests/faults/resistor_swap.patch) draws the second and third segments of
+every resistor row in each other's place. On res_pair the check then finds
+A and B half a segment pitch (585 nm of 1.17 um) apart and fails. This
+fault is caught in the unit tests only, and it is not registered in the
+sign-off run. The fault of the DAC array is described in section 2.3 of the
+integrator's datasheet.
+
+6.3 Results
+-----------
+
+The figures in the following table were printed by ``make centroids`` on
+2026-12-21. The check prints one decimal, and the unit tests find every
+passive cell within 1e-9 um of one centre, the rest being rounding of the
+sums.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 25 20
+
+   * - Cells
+     - Devices
+     - Spread (nm)
+   * - pair, mirror, ring, dnw and tgate cells (19)
+     - gates
+     - 0.0
+   * - ota
+     - gates
+     - 0.0
+   * - mim_ratio1, mim_ratio8, mim_pair4
+     - MIM units
+     - 0.0
+   * - res_ref, res_pair, res_wide
+     - resistor bodies
+     - 0.0
+   * - ota (bias resistors S, N and P)
+     - resistor bodies
+     - 0.0
+   * - dac_array
+     - MIM units
+     - 0.0
 
 7 Common-centroid MIM arrays
 ============================
@@ -1020,8 +1121,9 @@ Magic or writes a file.
    * - a tap that is not a port of the cell (``draw`` only)
      - a string cell gives every tap its pin
 
-The centroid check of section 6 reads transistor gates, so the string cells
-are left out of it, and the primitive checks the centroid on the pattern.
+The centroid check of section 6 measures the drawn bodies of every string
+cell on the GDS as well, and found 0.0 nm on all three (``make centroids``
+on 2026-12-21).
 
 9.2 Signed-off strings
 ----------------------
