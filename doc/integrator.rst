@@ -250,13 +250,77 @@ The cell measures 31466 um2 (``signoff run signoff/integrator.toml``). It is
 clean in the kit's KLayout DRC deck and in Magic's full rules, and it matches
 its schematic in LVS.
 
+The ring check reads the OTA's eight rings on its GDS against the ``ota``
+entry of the ring list, and ``ota_rings`` holds the number not found to 0.
+The list names four blocks by their own nets and their kind of device,
+because the NMOS and PMOS of each cell share nets: the core's NMOS (CMC,
+XNR), the core's PMOS (INP, INN, TAIL, XPR), the bias cell's NMOS (NB, YN)
+and its PMOS (XQR, XQ1, XQ2, XQ3, YP). The bias lines VBN, VBP, VBCP and VBCN
+are boundary nets. So that the check can read these nets, the layout labels
+every net that is no port on one of its metal2 tracks with its name in the
+schematic, which LVS accepts unchanged. The rings found by ``signoff run
+signoff/integrator.toml -j 3`` on 2026-12-21 are listed in the following
+table. Each limit is the drawn distance rounded up to the next half
+micrometre, plus 0.5 um, and stays under the distance of the next ring of
+the same kind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 14 16 16
+
+   * - Ring
+     - Kind, around
+     - Net
+     - Distance (um)
+     - Limit (um)
+   * - core_pwell
+     - p-tap, core NMOS
+     - VSS
+     - 2.630
+     - 3.5
+   * - core_well
+     - n-tap over deep n-well, core NMOS
+     - VDD
+     - 4.065
+     - 5.0
+   * - core_substrate
+     - p-tap, core NMOS
+     - VSS
+     - 5.965
+     - 6.5
+   * - core_guard
+     - p-tap, whole core
+     - VSS
+     - 7.100
+     - 8.0
+   * - bias_pwell
+     - p-tap, bias NMOS
+     - VSS
+     - 3.630
+     - 4.5
+   * - bias_well
+     - n-tap over deep n-well, bias NMOS
+     - VDD
+     - 5.065
+     - 6.0
+   * - bias_substrate
+     - p-tap, bias NMOS
+     - VSS
+     - 6.965
+     - 7.5
+   * - bias_guard
+     - p-tap, whole bias cell
+     - VSS
+     - 8.100
+     - 9.0
+
 1.4 Performance
 ---------------
 
 The rows of the OTA are listed in the following table with their worst value
 over the four corners. Every figure was measured by ``signoff run
-signoff/integrator.toml`` (signoff 1.6c) on the extracted netlist, on
-2026-12-20. The gain and phase margin are taken with 1.4 pF on each output,
+signoff/integrator.toml -j 3`` (signoff 1.6c) on the extracted netlist, on
+2026-12-21. The gain and phase margin are taken with 1.4 pF on each output,
 with the output common mode held at 0.9 V by an ideal servo on CMC and the
 inputs held at VCMI by a level-shifted feedback path that opens above 1 Hz.
 
@@ -276,9 +340,24 @@ inputs held at VCMI by a level-shifted feedback path that opens above 1 Hz.
      - ff_cold
    * - Phase margin (``ota_phase_margin``)
      - at least 65 deg
-     - 68.70 deg
-     - 3.70 deg
+     - 68.42 deg
+     - 3.42 deg
+     - ff_cold
+   * - Unity-gain frequency (``ota_unity_gain``)
+     - at least 15 MHz
+     - 21.47 MHz
+     - 6.47 MHz
      - ss_hot
+   * - Phase of the gain at 0.1 Hz (``ota_gain_sense``)
+     - within 45 deg
+     - -0.002 deg
+     - 45.0 deg
+     - all
+   * - Rings not found (``ota_rings``)
+     - 0
+     - 0
+     - 0
+     - all
    * - Input common mode less VCMI
      - within 20 mV
      - 0.0 mV
@@ -320,8 +399,8 @@ output common mode, printed by the operating-point bench on the schematic
    * - tt
      - 75.81
      - 75.14
-     - 69.21
-     - 22.2
+     - 69.15
+     - 22.3
      - 91.8
      - 0.37
      - 104
@@ -336,7 +415,7 @@ output common mode, printed by the operating-point bench on the schematic
    * - ff_cold
      - 74.16
      - 73.77
-     - 68.73
+     - 68.42
      - 24.0
      - 86.7
      - 0.28
@@ -354,8 +433,8 @@ The bias current at ss_lowrc_125 is 1.9 times that at tt, and at ff with
 high resistors and capacitors and -40 C (section 1.6) it is 0.61 times, so
 the table and the crossings span the range the stacks are sized for.
 
-1.5 Gain by hand
-----------------
+1.5 Gain and unity-gain frequency by hand
+-----------------------------------------
 
 The gain at tt is checked by hand from the operating point of the
 schematic's output stack, as printed by ``signoff sim signoff/crossings.toml
@@ -400,6 +479,32 @@ resistance, 122 MOhm. The output resistance is 38.2 MOhm in parallel with
 122 MOhm, 29.1 MOhm, and the gain is gm of the input device times it,
 216.9 uS x 29.1 MOhm = 6310, or 76.0 dB. The bench gives 75.81 dB at tt on
 the schematic and on the extracted netlist, 0.2 dB below the estimate.
+
+The settling budget of the plan (Section 5.2) leaves 230 ns of the phase,
+of which slewing takes about 15 ns, and 0.05 % needs 7.6 time constants, so
+the time constant must stay within 215 ns / 7.6 = 28 ns. At the feedback
+factor of 0.48 with 1.73 pF of load this needs gm of 1.73 pF / (0.48 x
+28 ns) = 129 uS, which drives 1.4 pF to unity gain at 129 uS / (2 pi x
+1.4 pF) = 14.6 MHz. The row ``ota_unity_gain`` holds 15 MHz on the gain
+bench, which has 1.4 pF on each output. From the input device's gm of
+216.9 uS the same formula gives 24.7 MHz at tt. The bench gives 23.54 MHz
+on the schematic (``signoff sim signoff/integrator.toml ota_ac --schematic
+--corner tt``, 2026-12-21), which puts 0.07 pF of the devices' own
+capacitance on each output, and 22.30 MHz on the extracted netlist, where
+the wiring brings it to 0.15 pF.
+
+The gain bench also prints the phase of OUTP less OUTN against INP less INN
+at 0.1 Hz, and ``ota_gain_sense`` holds it within 45 degrees, so an OTA
+whose input gates are crossed in both the schematic and the layout fails a
+row of its own. With the gates crossed the bench's feedback turns positive
+and the outputs latch, so the gain never reaches 0 dB (-111.7 dB at 0.1 Hz,
+which misses ``ota_dc_gain`` as well). The bench then prints no unity-gain
+frequency or phase margin, and those rows are not measured.
+``tests/test_benches.py`` runs the gain bench at tt on the schematic with
+the gates as drawn and crossed (-0.0015 and -179.9987 deg), and with the
+tail source and its cascode at half their units (14.49 MHz against
+23.54 MHz, 0.62 times, near the 0.71 that a gm going with the square root of
+the current gives).
 
 1.6 Crossings
 -------------
@@ -460,8 +565,8 @@ high temperature. With the outputs 0.25 V apart from 0.9 V the gain falls to
 row at 1.62 V (SR-03) is still open in ``signoff/pending``, because its
 window and the first coefficient come from the model study.
 
-1.7 Cascode fault
------------------
+1.7 Planted faults
+------------------
 
 The planted fault ``tests/faults/cascode_short.patch`` cuts the NMOS cascode
 of the core to the kit's minimum length of 0.15 um. Its signal-path
@@ -472,6 +577,17 @@ copy with the patch applied passed ``signoff run signoff/integrator.toml
 --only drc,lvs`` on 2026-12-20. The full run catches the fault on
 ``ota_dc_gain``, with 59.2 dB to 60.1 dB over the four corners on the
 extracted netlist.
+
+The planted fault ``tests/faults/ota_deep_nwell_removed.patch`` draws the
+NMOS rows of the core and of the bias cell without their deep n-well. The
+n-well rings, the p-tap rings and every device stay as they were, so the
+NMOS sit in the substrate. A copy with the patch applied passed ``signoff
+run signoff/integrator.toml --only drc,lvs -j 2`` on 2026-12-21. The
+faults stage of ``signoff run signoff/integrator.toml -j 3`` on 2026-12-21
+caught it on ``ota_rings``, with 2 rings not found at every corner (core_well
+and bias_well, each with no deep n-well under the n-well ring's hole), and
+``tests/test_ring_check.py`` draws the OTA with the patch and finds the
+same two.
 
 2 DAC array
 ===========
