@@ -71,10 +71,10 @@ layouts: $(NETLIST_FILES)
 
 # every matched pair of device groups must share one centroid on the GDS:
 # transistor gates in the gated cells, MIM units and resistor bodies in the
-# passive ones, whose instances come from their netlists (the OTA is both,
-# and the bootstrap matches no devices)
+# passive ones, whose instances come from their netlists (the OTA and the
+# CMFB are both, and the bootstrap matches no devices)
 GATED   := $(filter-out mim_% res_% dac_array bootstrap,$(CELLS) $(BLOCKS))
-PASSIVE := $(filter mim_% res_% dac_array ota,$(CELLS) $(BLOCKS))
+PASSIVE := $(filter mim_% res_% dac_array ota cmfb,$(CELLS) $(BLOCKS))
 centroids: layouts
 	$(PYTHON) -m layoutkit.checks.centroid $(GATED:%=$(LAYOUTS)/%.gds) \
 	  --netlists $(NETLISTS) --passives $(PASSIVE:%=$(LAYOUTS)/%.gds)

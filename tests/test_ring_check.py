@@ -505,6 +505,7 @@ def test_library_list_names_every_ring_cell():
 
     # blocks of the integrator with rings of their own
     ringed["bootstrap"] = "ring"
+    ringed["cmfb"] = "ring"
     ringed["ota"] = "ota"
     assert set(lists) == set(ringed)
     for name, family in ringed.items():

@@ -7,4 +7,5 @@ BLOCKS = {
     "ota":       "layoutkit.blocks.ota",
     "dac_array": "layoutkit.blocks.dac_array",
     "bootstrap": "layoutkit.blocks.bootstrap",
+    "cmfb":      "layoutkit.blocks.cmfb",
 }

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from layoutkit import library, netlist, tech
-from layoutkit.blocks import dac_array, ota
+from layoutkit.blocks import cmfb, dac_array, ota
 from layoutkit.checks.nets import Nets
 from layoutkit.tech import LayoutError
 
@@ -23,6 +23,7 @@ PASSIVES = {name: (name, options["groups"]) for name, (family, options) in libra
             if family in ("mim", "resistor")}
 PASSIVES[dac_array.CELL] = (dac_array.CELL, dac_array.GROUPS)
 PASSIVES["ota"] = (ota.BIAS, ota.BIAS_RESISTORS["groups"])
+PASSIVES[cmfb.CELL] = (cmfb.CAPS, cmfb.GROUPS)
 
 # layer of each piece: its device, model prefix and the terminals on its two nets
 KINDS = {
