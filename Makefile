@@ -28,7 +28,7 @@ BLOCKS   := $(shell $(PYTHON) -c 'from layoutkit.blocks import BLOCKS; print(*BL
 ifeq ($(strip $(BLOCKS)),)
 $(error no block list: layoutkit.blocks cannot be imported with $(PYTHON))
 endif
-BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac pair_mc mirror_dc res_dc tg_ron bootstrap_sample bootstrap_voltage
+BENCHES  := ota_ac ota_startup ota_op dac_mc mim_ac pair_mc mirror_dc res_dc tg_ron bootstrap_sample bootstrap_voltage cmfb_cm
 # cells drawn so far only as schematics, signed off on their netlists
 UNDRAWN  :=
 NETLIST_FILES := $(CELLS:%=$(NETLISTS)/%.spice) $(BLOCKS:%=$(NETLISTS)/%.spice) $(UNDRAWN:%=$(NETLISTS)/%.spice)

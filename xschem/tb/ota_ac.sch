@@ -113,4 +113,17 @@ C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control
   ac dec 20 0.1 10
   let gain_neg = vdb(outp, outn)
   meas ac gain_neg_db find gain_neg at=0.1
+  alterparam vshift = 0.38
+  reset
+  ac dec 20 0.1 10
+  let gain_swing = vdb(outp, outn)
+  meas ac gain_swing_high find gain_swing at=0.1
+  set swing_high = $&gain_swing_high
+  alterparam vshift = -0.38
+  reset
+  ac dec 20 0.1 10
+  let gain_swing = vdb(outp, outn)
+  meas ac gain_swing_low find gain_swing at=0.1
+  let swing_gain_db = min($swing_high, gain_swing_low)
+  print swing_gain_db
 .endc"}
