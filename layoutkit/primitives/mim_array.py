@@ -57,6 +57,13 @@ class Plan:
     slots: int           # metal5 lines over each column
 
 
+@dataclass
+class Plates:
+    frame: tuple         # outer edge of the grounded frame: left, bottom, right, top
+    tracks: dict         # bottom-plate tracks by net: left, right and stub y
+    lines: dict          # top-plate lines by net: x and bottom end
+
+
 # ---- Checks -----------------------------------------------------------------
 
 def _check_groups(groups):
@@ -251,6 +258,15 @@ def draw(netlist_path, cell, groups, pattern, dummy="CD", kit=tech.KIT):
     """A shielded common-centroid array: a ring of dummies, grounded metal3 and
     metal4 lines in every gap, a metal1 plane below, a fence of stacked vias
     on a p-tap ring around it, and one bus for each plate net outside."""
+    layout, arranged, plates = unrouted(netlist_path, cell, groups, pattern, dummy, kit)
+    _buses(layout, arranged, plates.frame, plates.tracks, plates.lines)
+    return layout
+
+
+def unrouted(netlist_path, cell, groups, pattern, dummy="CD", kit=tech.KIT):
+    """The array without its buses, for a caller that routes the plates
+    itself. Each bottom-plate track ends at its stub, and each top plate has
+    its via4 cuts but no metal5 line yet."""
     arranged = plan(netlist_path, cell, groups, pattern, dummy, kit)
     layout = Cell(cell)
     rows, columns = len(arranged.grid), len(arranged.grid[0])
@@ -281,8 +297,7 @@ def draw(netlist_path, cell, groups, pattern, dummy="CD", kit=tech.KIT):
     tracks = _bottom_tracks(layout, arranged, drawn, step, origin)
     lines = _top_lines(layout, arranged, drawn, origin)
     outer = _shield(layout, frame, arranged.net, tracks)
-    _buses(layout, arranged, outer, tracks, lines)
-    return layout
+    return layout, arranged, Plates(outer, tracks, lines)
 
 
 def _lines(layout, step, origin, rows, columns):
