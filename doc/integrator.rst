@@ -768,8 +768,8 @@ following line and exited 1.
    build/gds/dac_array.gds: passives FAIL matched groups are 5840.0 nm apart, more than 2.5 nm
 
 The 5840 nm is half of the 11.68 um row pitch. The fault is registered in
-``signoff/integrator.toml``, and the faults stage of a full sign-off run
-has not yet been run with it.
+``signoff/integrator.toml``, and the faults stage of the CI run at 9e42100
+(2026-12-21) caught it with the same message.
 
 2.4 Weights
 -----------
@@ -1993,7 +1993,7 @@ out of reach for this bootstrap at VDD = 1.98 V.
 
 The benches of ``signoff/integrator.toml`` run at every corner, the mismatch
 rows on fixed seeds, with one ngspice thread a run. Their times in the CI run
-of a fresh clone at d6f4b78 on two cores (``taskset -c 0,1 bash .ci/run``,
+of a fresh clone at 9e42100 on two cores (``taskset -c 0,1 bash .ci/run``,
 2026-12-21), taken from the times of each run's files, are listed in the
 following table. Both sign-off runs shared the two cores, so each run's wall
 time is up to twice its time on a free core.
@@ -2008,36 +2008,40 @@ time is up to twice its time on a free core.
      - All runs (s)
    * - ota_ac
      - 4
-     - 64
-     - 162
+     - 48.9
+     - 113
    * - ota_startup
      - 4
-     - 53
-     - 208
+     - 43.4
+     - 172
+   * - rings_ota
+     - 4
+     - 6.5
+     - 22
    * - dac_mc
      - 50
-     - 1.7
-     - 45
+     - 1.4
+     - 32
    * - dac_weights
-     - 4
-     - 1.7
-     - 7
-   * - dac_modulator
-     - 24
-     - 16.5
-     - 350
-   * - bootstrap_sample
-     - 4
-     - 70
-     - 265
-   * - bootstrap_voltage
-     - 4
-     - 213
-     - 597
-   * - rings_bootstrap
      - 4
      - 1.6
      - 6
+   * - dac_modulator
+     - 24
+     - 16.2
+     - 320
+   * - bootstrap_sample
+     - 4
+     - 61.7
+     - 232
+   * - bootstrap_voltage
+     - 4
+     - 123.5
+     - 351
+   * - rings_bootstrap
+     - 4
+     - 1.5
+     - 5
 
-The spec stage took 844 s and the faults stage 390 s for its four faults,
-beside the primitives' run, and the whole CI run took 1413.5 s.
+The spec stage took 650 s and the faults stage 397 s for its six faults,
+beside the primitives' run, and the whole CI run took 1249 s.
