@@ -8,7 +8,7 @@ T {Constant-gm bias, replica cascode bias and start-up} -120 -980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -820 0 0 {name=MQR L=2 W=8 nf=2 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -820 0 0 {name=l1 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 -820 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -720 0 0 {name=MQCR L=2 W=16 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -720 0 0 {name=MQCR L=2 W=48 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -720 0 0 {name=l3 sig_type=std_logic lab=VBCP}
 C {lab_pin.sym} 20 -720 0 1 {name=l4 sig_type=std_logic lab=VDD}
 N 20 -850 20 -900 {}
@@ -18,7 +18,7 @@ N 20 -770 20 -750 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -820 0 0 {name=MQ1 L=2 W=8 nf=2 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -820 0 0 {name=l6 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 260 -820 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -720 0 0 {name=MQ1C L=2 W=16 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -720 0 0 {name=MQ1C L=2 W=48 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -720 0 0 {name=l8 sig_type=std_logic lab=VBCP}
 C {lab_pin.sym} 260 -720 0 1 {name=l9 sig_type=std_logic lab=VDD}
 N 260 -850 260 -900 {}
@@ -28,7 +28,7 @@ N 260 -770 260 -750 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -820 0 0 {name=MQ2 L=2 W=8 nf=2 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -820 0 0 {name=l11 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 500 -820 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -720 0 0 {name=MQ2C L=2 W=16 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -720 0 0 {name=MQ2C L=2 W=48 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 -720 0 0 {name=l13 sig_type=std_logic lab=VBCP}
 C {lab_pin.sym} 500 -720 0 1 {name=l14 sig_type=std_logic lab=VDD}
 N 500 -850 500 -900 {}
@@ -38,7 +38,7 @@ N 500 -770 500 -750 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -820 0 0 {name=MQ3 L=2 W=8 nf=2 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 -820 0 0 {name=l16 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 740 -820 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -720 0 0 {name=MQ3C L=2 W=16 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -720 0 0 {name=MQ3C L=2 W=48 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 -720 0 0 {name=l18 sig_type=std_logic lab=VBCP}
 C {lab_pin.sym} 740 -720 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 740 -850 740 -900 {}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 960 -500 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 -540 0 1 {name=l54 sig_type=std_logic lab=RBP_4}
 N 980 -550 980 -540 {}
 N 980 -540 980 -530 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -350 0 0 {name=MRP L=2 W=16 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -350 0 0 {name=MRP L=2 W=48 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 -350 0 0 {name=l55 sig_type=std_logic lab=VBCP}
 C {lab_pin.sym} 980 -350 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -425 0 1 {name=l57 sig_type=std_logic lab=YP}
@@ -187,12 +187,12 @@ C {lab_pin.sym} 2180 -820 0 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -820 0 1 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -850 0 1 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -790 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -720 0 0 {name=MQDC L=2 W=16 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -720 0 0 {name=MQDC L=2 W=48 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 -720 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -720 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -750 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -690 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -500 0 0 {name=MRD L=2 W=16 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -500 0 0 {name=MRD L=2 W=48 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 -500 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -500 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -530 0 1 {name=l86 sig_type=std_logic lab=VDD}

@@ -8,7 +8,7 @@ T {Folded-cascode OTA core: PMOS input pair, NMOS sinks driven by CMC} -120 -900
 C {sky130_fd_pr/pfet_01v8.sym} 0 -740 0 0 {name=MPR L=2 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -740 0 0 {name=l1 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -740 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=MPCR L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=MPCR L=2 W=96 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -640 0 0 {name=l3 sig_type=std_logic lab=VBCP}
 C {lab_pin.sym} 20 -640 0 1 {name=l4 sig_type=std_logic lab=VDD}
 N 20 -770 20 -820 {}
@@ -18,7 +18,7 @@ N 20 -690 20 -670 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -740 0 0 {name=MPT L=2 W=16 nf=2 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -740 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 280 -740 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -640 0 0 {name=MPTC L=2 W=32 nf=2 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -640 0 0 {name=MPTC L=2 W=96 nf=2 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 -640 0 0 {name=l8 sig_type=std_logic lab=VBCP}
 C {lab_pin.sym} 280 -640 0 1 {name=l9 sig_type=std_logic lab=VDD}
 N 280 -770 280 -820 {}
@@ -28,7 +28,7 @@ N 280 -690 280 -670 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -740 0 0 {name=MPN L=2 W=16 nf=2 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 -740 0 0 {name=l11 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 640 -740 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -640 0 0 {name=MPNC L=2 W=32 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -640 0 0 {name=MPNC L=2 W=96 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 600 -640 0 0 {name=l13 sig_type=std_logic lab=VBCP}
 C {lab_pin.sym} 640 -640 0 1 {name=l14 sig_type=std_logic lab=VDD}
 N 640 -770 640 -820 {}
@@ -38,7 +38,7 @@ N 640 -690 640 -670 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -740 0 0 {name=MPP L=2 W=16 nf=2 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -740 0 0 {name=l16 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 -740 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -640 0 0 {name=MPPC L=2 W=32 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -640 0 0 {name=MPPC L=2 W=96 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 -640 0 0 {name=l18 sig_type=std_logic lab=VBCP}
 C {lab_pin.sym} 920 -640 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 920 -770 920 -820 {}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1220 -740 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 -740 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 -770 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 -710 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -640 0 0 {name=MPDC L=2 W=32 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -640 0 0 {name=MPDC L=2 W=96 nf=2 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -640 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 -640 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 -670 0 1 {name=l58 sig_type=std_logic lab=VDD}
