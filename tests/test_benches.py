@@ -82,8 +82,8 @@ def test_plain_feedback_fails_the_row(deck):
         text = text.replace(old, new)
     row = judge("ota_ac_plain", text)
     assert ", missed " in row
-    # the outputs sit at VCMO = 0.9 V, so the inputs follow them there
-    assert error_mv(row) == pytest.approx(450, abs=20)
+    # the outputs sit at VCMO = 0.855 V, so the inputs follow them there
+    assert error_mv(row) == pytest.approx(405, abs=20)
 
 
 # ---- Gain sense and unity-gain frequency ------------------------------------

@@ -109,7 +109,7 @@ C {code.sym} -400 700 0 0 {name=banner only_toplevel=false place=header value="*
 * ----------------------------------------------------------------------------
 "}
 C {code_shown.sym} -400 800 0 0 {name=params only_toplevel=false place=header value=".param vcmi  = 0.45
-.param vcmo  = 0.9
+.param vcmo  = 0.855
 .param vcmc  = 0.65
 
 * 1 pF of load and 0.6 pF for Ci in series with the summing node

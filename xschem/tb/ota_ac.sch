@@ -74,7 +74,7 @@ C {capa.sym} 300 100 0 0 {name=Cln value=\{cload\} m=1}
 C {lab_pin.sym} 300 70 0 1 {name=lClnp lab=outn}
 C {lab_pin.sym} 300 130 0 1 {name=lClnm lab=0}
 C {code_shown.sym} -400 300 0 0 {name=params only_toplevel=false value=".param vcmi  = 0.45
-.param vcmo  = 0.9
+.param vcmo  = 0.855
 .param cload = 1.4p
 .param vshift = 0"}
 C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control

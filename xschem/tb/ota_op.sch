@@ -44,7 +44,7 @@ C {lab_pin.sym} 500 -170 0 1 {name=lEfbnm lab=vicm}
 C {lab_pin.sym} 460 -220 0 0 {name=lEfbncp lab=outp}
 C {lab_pin.sym} 460 -180 0 0 {name=lEfbncm lab=cmx}
 C {code_shown.sym} -400 300 0 0 {name=params only_toplevel=false value=".param vcmi  = 0.45
-.param vcmo  = 0.9"}
+.param vcmo  = 0.855"}
 C {code_shown.sym} 0 300 0 0 {name=control only_toplevel=false value=".control
   op
   let mip_gm = @m.xdut.xcore.xmip.msky130_fd_pr__pfet_01v8_lvt[gm]
