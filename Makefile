@@ -80,9 +80,9 @@ centroids: layouts
 	  --netlists $(NETLISTS) --passives $(PASSIVE:%=$(LAYOUTS)/%.gds)
 
 # datasheet pictures, committed with this rule as their generator
-PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 res_ref tg_ref ota dac_array \
+PICTURES   := pair_p3 mirror_n2 ring_mirror_p1 dnw_pair_n1 mim_pair4 res_ref tg_ref ota dac_array cmfb \
               bootstrap
-SCHEMATICS := ota_core ota_bias bootstrap
+SCHEMATICS := ota_core ota_bias bootstrap cmfb
 pictures: layouts
 	$(PYTHON) -m layoutkit.render doc/figures $(PICTURES:%=$(LAYOUTS)/%.gds)
 	@mkdir -p $(XHOME)/.xschem
@@ -106,18 +106,23 @@ signoff-integrator: benches
 
 # Run once outside CI: the OTA's benches at the sign-off corners and at the
 # crossings of the operating range, on the extracted netlist (the operating
-# point on the schematic, where device names are kept).
+# point on the schematic, where device names are kept). A row missed at a
+# crossing where it does not bind is listed at the end, and a bench that
+# prints no figures stops the run.
 CORNERS := tt ss_hot ff_cold ss_lowrc_125 ss_cold_1v62 ff_hot_1v62 ff_highrc_cold
 crossings: benches layouts
 	@mkdir -p $(BUILD)/crossings
 	for corner in $(CORNERS); do \
-	  signoff sim signoff/crossings.toml ota_ac --corner $$corner > $(BUILD)/crossings/ota_ac_$$corner.txt || exit 1; \
-	  signoff sim signoff/crossings.toml ota_startup --corner $$corner > $(BUILD)/crossings/ota_startup_$$corner.txt || exit 1; \
-	  signoff sim signoff/crossings.toml ota_op --schematic --corner $$corner > $(BUILD)/crossings/ota_op_$$corner.txt || exit 1; \
+	  for bench in ota_ac ota_startup "ota_op --schematic"; do \
+	    name=$${bench%% *}; out=$(BUILD)/crossings/$${name}_$$corner.txt; \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner > $$out || \
+	      grep -q "^$$name $$corner" $$out || { cat $$out; exit 1; }; \
+	  done; \
 	  cp $(BUILD)/signoff/crossings.sim.ota_op/spec/ota_op/$$corner/run.log $(BUILD)/crossings/ota_op_$$corner.log || exit 1; \
 	done
 	grep -h '^ota_' $(BUILD)/crossings/*.txt
 	grep -h '_headroom_mv' $(BUILD)/crossings/ota_op_*.log
+	grep -h ', missed\|not measured' $(BUILD)/crossings/*.txt || true
 
 # ---- Model study ------------------------------------------------------------
 

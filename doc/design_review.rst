@@ -12,9 +12,9 @@ findings are given in *Design review of the first-integrator plan*, one
 section for each ID, and every fix has been folded into the section of the
 plan that it changes. No requirement was eased. This document keeps, for each
 finding, the failing case, its severity, the fix and the test or run that
-covers it. Of the integrator, the OTA with its bias cell, the DAC array and
-the bootstrap are built so far, and the entries for the other blocks are
-marked "Not built yet".
+covers it. Of the integrator, the OTA with its bias cell, the DAC array,
+the bootstrap and the CMFB are built so far, and the entries for the other
+blocks are marked "Not built yet".
 
 1 Findings of the design review
 ===============================
@@ -80,8 +80,11 @@ The eleven findings of the design review are listed in the following table.
      - medium
      - The CMFB is switched-capacitor, clocked by PH1 and PH2, and senses
        the common mode linearly over the whole swing.
-     - Not built yet. The project row for the output common mode at full
-       swing at every corner (CMFB).
+     - ``cmfb_output_cm`` on the ``cmfb_cm`` bench, the extracted OTA and
+       CMFB with the differential output at 0 V and at plus and minus
+       0.5 V: -4.72 mV at worst (ss_lowrc_125) against 50 mV in the
+       sign-off run of 2026-12-21 (the integrator's datasheet, Section
+       5.4).
    * - DR-05
      - Unit weights miss cross-coupling to the other half and to neighbours
      - A bottom-plate strip couples 0.329 fF to the next unit's top plate, a
@@ -244,8 +247,13 @@ They are listed in the following table.
      - The swing is budgeted at 1.62 V at that crossing less the allowed
        common-mode error, and the first coefficient and stack overdrives
        are fitted to it before layout.
-     - Not built yet. A project row for the output swing at that crossing
-       (OTA and model study).
+     - ``ota_swing_1v62``, the gain with each output 0.19 V from VCMO (the
+       model's 0.136 V plus 50 mV of common mode) at 1.62 V in that
+       crossing: 71.33 dB against 70 dB, after the PMOS cascodes were made
+       three times wider and VCMO was moved to tap T9 (0.855 V), in the
+       sign-off run of 2026-12-21. The first design gave 65.3 dB (the
+       integrator's datasheet, Section 1.6, and the records in
+       signoff/attempts/).
    * - SR-04
      - Device voltage check never applies the highest input voltage
      - The settle bench sets its input from the largest ``|u - d|``, and with
@@ -374,7 +382,9 @@ change and raised five findings. They are listed in the following table.
      - Every clocked bench of the integrator starts from a set state (CMC
        at VBN, outputs at VCMO, summing nodes at VCMI) and fails when
        either common mode is more than 50 mV off.
-     - Not built yet. The integrator's clocked benches.
+     - The CMFB's bench ``cmfb_cm`` starts from that set state (CMC within
+       2.5 mV of VBN, outputs at VCMO). The integrator's clocked benches are
+       not built yet.
    * - IR-02
      - CMFB stability row never exercises the switched capacitor
      - A step forced onto both outputs is restored by the unswitched Cc
@@ -383,7 +393,11 @@ change and raised five findings. They are listed in the following table.
      - medium
      - The row's step is a 100 mV step of VCMO, and Cs is a third to a half
        of Cc.
-     - Not built yet. The CMFB's stability row.
+     - ``cmfb_stability`` and ``cmfb_stability_sign`` on a 100 mV step of
+       VCMO with Cs = Cc/2: 0.081 at worst (ss_lowrc_125) against 0.1, and
+       no sign change, in the sign-off run of 2026-12-21; the decay per
+       cycle reads 0.66 against 2/3 by hand (the integrator's datasheet,
+       Section 5.4).
    * - IR-03
      - CI time budget does not close with the plan's own figures
      - The stage times overlap, and the planned transients with the PH1

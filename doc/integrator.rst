@@ -137,19 +137,19 @@ generated device of two fingers, and M is the number of units.
      - input pair, 20 uA each
    * - MPT, MPTC
      - pfet_01v8, pfet_01v8_lvt
-     - 16, 32
+     - 16, 96
      - 2, 2
      - 8
      - tail source and cascode, 40 uA
    * - MPP, MPN, MPPC, MPNC
      - pfet_01v8, pfet_01v8_lvt
-     - 16, 32
+     - 16, 96
      - 2, 2
      - 2
      - folded-branch sources and cascodes, 10 uA each
    * - MPR, MPCR
      - pfet_01v8, pfet_01v8_lvt
-     - 16, 32
+     - 16, 96
      - 2, 2
      - 1
      - PMOS reference, 5 uA from the bias cell
@@ -198,7 +198,7 @@ The devices of the bias cell are listed in the following table.
      - constant-gm resistor
    * - MQR, MQ1, MQ2, MQ3 and cascodes
      - pfet_01v8, pfet_01v8_lvt
-     - 8, 16
+     - 8, 48
      - 2, 2
      - 2 each
      - PMOS mirror of the bias, 5 uA per output
@@ -216,7 +216,7 @@ The devices of the bias cell are listed in the following table.
      - NMOS cascode replica, gives VBCN
    * - MRP, RBP0 to RBP4
      - pfet_01v8_lvt, res_high_po
-     - 16, 0.69
+     - 48, 0.69
      - 2, 18
      - 2, 5 in series
      - PMOS cascode replica, gives VBCP
@@ -246,7 +246,7 @@ matches to the instances of ota_bias by the nets that the OTA labels.
 .. image:: figures/ota.png
    :width: 100%
 
-The cell measures 31466 um2 (``signoff run signoff/integrator.toml``). It is
+The cell measures 42760 um2 (``signoff run signoff/integrator.toml``). It is
 clean in the kit's KLayout DRC deck and in Magic's full rules, and it matches
 its schematic in LVS.
 
@@ -319,10 +319,11 @@ the same kind.
 
 The rows of the OTA are listed in the following table with their worst value
 over the four corners. Every figure was measured by ``signoff run
-signoff/integrator.toml -j 3`` (signoff 1.6c) on the extracted netlist, on
-2026-12-21. The gain and phase margin are taken with 1.4 pF on each output,
-with the output common mode held at 0.9 V by an ideal servo on CMC and the
-inputs held at VCMI by a level-shifted feedback path that opens above 1 Hz.
+signoff/integrator.toml -j 5`` (signoff 1.6c) on the extracted netlist, on
+2026-12-21, with the PMOS cascodes at 96 um and VCMO at 0.855 V. The gain
+and phase margin are taken with 1.4 pF on each output, with the output
+common mode held at VCMO by an ideal servo on CMC and the inputs held at
+VCMI by a level-shifted feedback path that opens above 1 Hz.
 
 .. list-table::
    :header-rows: 1
@@ -335,18 +336,18 @@ inputs held at VCMI by a level-shifted feedback path that opens above 1 Hz.
      - Where
    * - DC gain (``ota_dc_gain``)
      - at least 70 dB
-     - 74.16 dB
-     - 4.16 dB
+     - 73.76 dB
+     - 3.76 dB
      - ff_cold
    * - Phase margin (``ota_phase_margin``)
      - at least 65 deg
-     - 68.42 deg
-     - 3.42 deg
+     - 69.24 deg
+     - 4.24 deg
      - ff_cold
    * - Unity-gain frequency (``ota_unity_gain``)
      - at least 15 MHz
-     - 21.47 MHz
-     - 6.47 MHz
+     - 20.81 MHz
+     - 5.81 MHz
      - ss_hot
    * - Phase of the gain at 0.1 Hz (``ota_gain_sense``)
      - within 45 deg
@@ -365,24 +366,29 @@ inputs held at VCMI by a level-shifted feedback path that opens above 1 Hz.
      - all
    * - DC gain at ss, low R and C, 125 C
      - at least 73 dB
-     - 76.22 dB
-     - 3.22 dB
+     - 75.83 dB
+     - 2.83 dB
+     - ss_lowrc_125
+   * - Gain with 0.19 V swing at 1.62 V (``ota_swing_1v62``)
+     - at least 70 dB
+     - 71.33 dB
+     - 1.33 dB
      - ss_lowrc_125
    * - Bias start-up after VDD reaches 1.62 V
      - at most 10 us
-     - 0.46 us
-     - 9.54 us
+     - 0.58 us
+     - 9.42 us
      - ss_lowrc_125
 
 The figures at each corner are listed in the following table. The columns
 that no row holds were printed by the same benches in the same run. The
 current is the OTA's supply current with its bias cell. The swing column
-gives the DC gain with the outputs pushed 0.25 V apart from 0.9 V on each
-side, the first integrator's planned output range, with the inputs still at
-VCMI. The headroom is the least drain-source voltage above saturation among
-the input device, the sink, both cascodes and both PMOS sources, at the
-output common mode, printed by the operating-point bench on the schematic
-(``make crossings``).
+gives the DC gain with the outputs pushed 0.25 V apart from VCMO on each
+side, with the inputs still at VCMI. The headroom is the least
+drain-source voltage above saturation among the input device, the sink,
+both cascodes, both PMOS sources and the tail source and its cascode, at
+the output common mode, printed by the operating-point bench on the
+schematic (``make crossings``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -397,37 +403,37 @@ output common mode, printed by the operating-point bench on the schematic
      - Start-up (us)
      - Headroom (mV)
    * - tt
-     - 75.81
-     - 75.14
-     - 69.15
-     - 22.3
+     - 75.44
+     - 74.77
+     - 69.73
+     - 21.6
      - 91.8
-     - 0.37
-     - 104
+     - 0.44
+     - 105
    * - ss_hot
-     - 76.70
-     - 74.87
-     - 68.70
-     - 21.5
+     - 76.34
+     - 74.33
+     - 69.28
+     - 20.8
      - 104.1
-     - 0.45
-     - 150
+     - 0.56
+     - 152
    * - ff_cold
-     - 74.16
-     - 73.77
-     - 68.42
-     - 24.0
+     - 73.76
+     - 73.38
+     - 69.24
+     - 23.3
      - 86.7
-     - 0.28
-     - 78
+     - 0.30
+     - 79
    * - ss_lowrc_125
-     - 76.22
-     - 70.37
-     - 69.08
-     - 30.3
-     - 175.4
-     - 0.46
-     - 160
+     - 75.83
+     - 68.09
+     - 69.66
+     - 29.4
+     - 175.5
+     - 0.58
+     - 190
 
 The bias current at ss_lowrc_125 is 1.9 times that at tt, and at ff with
 high resistors and capacitors and -40 C (section 1.6) it is 0.61 times, so
@@ -438,8 +444,9 @@ the table and the crossings span the range the stacks are sized for.
 
 The gain at tt is checked by hand from the operating point of the
 schematic's output stack, as printed by ``signoff sim signoff/crossings.toml
-ota_op --schematic --corner tt``. The values for one side of the OTA are
-listed in the following table.
+ota_op --schematic --corner tt`` on 2026-12-21, with the outputs at
+VCMO = 0.855 V. The values for one side of the OTA are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -456,29 +463,30 @@ listed in the following table.
    * - MNP, sink
      - 456.4
      - 110.3
-     - 4.121
+     - 4.130
    * - MNPC, NMOS cascode
-     - 200.5
+     - 200.6
      - 42.0
-     - 1.181
+     - 1.210
    * - MPPC, PMOS cascode
-     - 137.1
-     - 30.7
-     - 0.978
+     - 166.9
+     - 38.8
+     - 1.358
    * - MPP, PMOS source
-     - 123.1
+     - 123.2
      - 31.6
-     - 1.424
+     - 1.383
 
 The sink and the input device load the folding node in parallel with
-1/(4.121 + 1.400) uS = 181 kOhm. The NMOS cascode raises this by
-(gm + gmb) ro = 242.5 uS x 847 kOhm = 205, which gives 38.2 MOhm looking
-down from the output. Looking up, the PMOS cascode gives 167.7 uS x
-1022 kOhm x 702 kOhm = 120.4 MOhm, plus its own and its source's output
-resistance, 122 MOhm. The output resistance is 38.2 MOhm in parallel with
-122 MOhm, 29.1 MOhm, and the gain is gm of the input device times it,
-216.9 uS x 29.1 MOhm = 6310, or 76.0 dB. The bench gives 75.81 dB at tt on
-the schematic and on the extracted netlist, 0.2 dB below the estimate.
+1/(4.130 + 1.400) uS = 181 kOhm. The NMOS cascode raises this by
+(gm + gmb) ro = 242.6 uS x 826 kOhm = 200, which gives 37.3 MOhm looking
+down from the output with the cascode's own output resistance. Looking up,
+the PMOS cascode gives 205.7 uS x 736 kOhm x 723 kOhm = 109.5 MOhm, plus
+its own and its source's output resistance, 111.0 MOhm. The output
+resistance is 37.3 MOhm in parallel with 111.0 MOhm, 27.9 MOhm, and the
+gain is gm of the input device times it, 216.9 uS x 27.9 MOhm = 6050, or
+75.6 dB. The bench gives 75.44 dB at tt on the schematic, 0.2 dB below the
+estimate.
 
 The settling budget of the plan (Section 5.2) leaves 230 ns of the phase,
 of which slewing takes about 15 ns, and 0.05 % needs 7.6 time constants, so
@@ -487,34 +495,34 @@ factor of 0.48 with 1.73 pF of load this needs gm of 1.73 pF / (0.48 x
 28 ns) = 129 uS, which drives 1.4 pF to unity gain at 129 uS / (2 pi x
 1.4 pF) = 14.6 MHz. The row ``ota_unity_gain`` holds 15 MHz on the gain
 bench, which has 1.4 pF on each output. From the input device's gm of
-216.9 uS the same formula gives 24.7 MHz at tt. The bench gives 23.54 MHz
+216.9 uS the same formula gives 24.7 MHz at tt. The bench gives 23.16 MHz
 on the schematic (``signoff sim signoff/integrator.toml ota_ac --schematic
---corner tt``, 2026-12-21), which puts 0.07 pF of the devices' own
-capacitance on each output, and 22.30 MHz on the extracted netlist, where
-the wiring brings it to 0.15 pF.
+--corner tt``, 2026-12-21), which puts 0.09 pF of the devices' own
+capacitance on each output, and 21.58 MHz on the extracted netlist, where
+the wiring brings it to 0.20 pF.
 
 The gain bench also prints the phase of OUTP less OUTN against INP less INN
 at 0.1 Hz, and ``ota_gain_sense`` holds it within 45 degrees, so an OTA
 whose input gates are crossed in both the schematic and the layout fails a
 row of its own. With the gates crossed the bench's feedback turns positive
-and the outputs latch, so the gain never reaches 0 dB (-111.7 dB at 0.1 Hz,
+and the outputs latch, so the gain never reaches 0 dB (-108.8 dB at 0.1 Hz,
 which misses ``ota_dc_gain`` as well). The bench then prints no unity-gain
 frequency or phase margin, and those rows are not measured.
 ``tests/test_benches.py`` runs the gain bench at tt on the schematic with
-the gates as drawn and crossed (-0.0015 and -179.9987 deg), and with the
-tail source and its cascode at half their units (14.49 MHz against
-23.54 MHz, 0.62 times, near the 0.71 that a gm going with the square root of
+the gates as drawn and crossed (-0.0015 and -179.9984 deg), and with the
+tail source and its cascode at half their units (14.25 MHz against
+23.16 MHz, 0.62 times, near the 0.71 that a gm going with the square root of
 the current gives).
 
 1.6 Crossings
 -------------
 
-The crossings of the operating range were run once outside CI by ``make
+The crossings of the operating range were run outside CI by ``make
 crossings``, which runs ``ota_ac`` and ``ota_startup`` on the extracted
 netlist and the operating-point bench on the schematic with ``signoff sim
-signoff/crossings.toml``, on 2026-12-20, after a dummy segment was added
-between the two RS segments of the bias resistor row. The figures are listed
-in the following table, with the columns of section 1.4.
+signoff/crossings.toml``, on 2026-12-21 with the PMOS cascodes at 96 um and
+VCMO at 0.855 V. The figures are listed in the following table, with the
+columns of section 1.4.
 
 .. list-table::
    :header-rows: 1
@@ -528,42 +536,54 @@ in the following table, with the columns of section 1.4.
      - Start-up (us)
      - Headroom (mV)
    * - ss, -40 C, 1.62 V
-     - 75.22
-     - 74.32
-     - 68.32
+     - 74.77
+     - 74.24
+     - 68.91
      - 74.5
-     - 0.77
-     - 77
+     - 0.95
+     - 78
    * - ff, 125 C, 1.62 V
-     - 73.85
-     - 66.60
-     - 69.15
+     - 73.91
+     - 71.24
+     - 69.68
      - 102.7
-     - 0.35
-     - 121
+     - 0.56
+     - 123
    * - ss, 125 C, low R and C
-     - 76.22
-     - 70.37
-     - 69.08
-     - 175.4
-     - 0.46
-     - 160
+     - 75.83
+     - 68.09
+     - 69.66
+     - 175.5
+     - 0.58
+     - 190
    * - ff, -40 C, high R and C
-     - 73.27
-     - 72.98
-     - 68.32
+     - 72.81
+     - 72.53
+     - 68.81
      - 56.3
-     - 0.31
-     - 72
+     - 0.32
+     - 73
 
-Every crossing keeps the gain above 73 dB, so the gain-boost trigger is not
-reached, and every device of the stacks keeps at least 72 mV above its
-saturation voltage at the output common mode. The swing is the weak point at
-high temperature. With the outputs 0.25 V apart from 0.9 V the gain falls to
-70.4 dB at ss, low R and C and 125 C, and to 66.6 dB at ff, 125 C and
-1.62 V, where the stack of the high output runs short of headroom. The swing
-row at 1.62 V (SR-03) is still open in ``signoff/pending``, because its
-window and the first coefficient come from the model study.
+The gain-boost trigger of 73 dB is judged at ss, low R and C and 125 C,
+where the gain is 75.83 dB, so the gain boost is not needed. At ff, -40 C
+with high R and C the gain is 72.81 dB, above the 70 dB of ``ota_dc_gain``
+but below 73 dB, because the bias current falls to 0.61 times nominal
+there. Every device of the stacks keeps at least 73 mV above its saturation
+voltage at the output common mode.
+
+The swing is the weak point at high temperature and low supply. The
+first integrator's largest output, 0.136 V on each side from the model
+study (section 3), plus the 50 mV that the common mode may move, puts each
+output 0.19 V from VCMO. At 1.62 V in the crossing of ss, low R and C and
+125 C the first design, with 32 um PMOS cascodes and VCMO at 0.9 V, gave
+65.3 dB there (SR-03). Two changes together bring it to 71.33 dB
+(``ota_swing_1v62``): the PMOS cascodes and their replicas are three times
+wider, which lowers the cascodes' saturation voltage while the replica
+keeps the sources' headroom, and VCMO is taken from tap T9 of the reference
+string (0.855 V), which moves 45 mV of the window from the PMOS stack to
+the NMOS stack. The records are signoff/attempts/ota_swing_replica.txt (a
+wider replica alone, not kept) and signoff/attempts/ota_swing_cascodes.txt
+(kept). The cell grows from 31466 um2 to 42760 um2.
 
 1.7 Planted faults
 ------------------
@@ -574,9 +594,10 @@ transistors MNPC and MNNC stand in one matched row with their reference MNCR
 and the dummies MNDC, which the mirror primitive refuses to draw at unequal
 sizes, so the patch cuts all four and the faulted copy is still drawn. A
 copy with the patch applied passed ``signoff run signoff/integrator.toml
---only drc,lvs`` on 2026-12-20. The full run catches the fault on
-``ota_dc_gain``, with 59.2 dB to 60.1 dB over the four corners on the
-extracted netlist.
+--only drc,lvs`` on 2026-12-20. The faults stage of ``signoff run
+signoff/integrator.toml -j 5`` on 2026-12-21, with the cascodes of the
+present design, caught it on ``ota_dc_gain`` with 58.85 dB to 59.60 dB over
+the four corners on the extracted netlist.
 
 The planted fault ``tests/faults/ota_deep_nwell_removed.patch`` draws the
 NMOS rows of the core and of the bias cell without their deep n-well. The
@@ -1988,7 +2009,231 @@ for two devices and 16 % more area. It was taken out again. Any well of MPC
 leaves MPG's junction and the clock stages' excursions, so the forward row is
 out of reach for this bootstrap at VDD = 1.98 V.
 
-5 Run times
+5 Switched-capacitor CMFB
+=========================
+
+The CMFB holds the OTA's output common mode at VCMO. Each output has a
+capacitor Cc to CMC that is never switched, and a capacitor Cs that is
+charged to VCMO less VBN while PH1 is high and placed across Cc while PH2
+is high. VBN is the gate voltage of the OTA's sink reference, so CMC settles
+where the output common mode equals VCMO. The CMFB draws no static current
+and senses the common mode linearly over the whole output swing (DR-04). An
+error held on CMC decays only through Cs, by Cc/(Cc + Cs) in each cycle, so
+Cs is half of Cc (IR-02). Cc is two 4 um MIM units and Cs one, about 111 fF
+in all on the schematic at tt, so that the CMFB's load on each output stays
+near the 0.15 pF of the settling budget (plan, Section 5.2).
+
+5.1 Ports
+---------
+
+The CMFB has the ports listed in the following table. The switches are
+transmission gates, so each clock comes with its inverse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Description
+   * - OUTP, OUTN
+     - input
+     - the OTA's outputs, sensed and loaded by Cc and Cs
+   * - CMC
+     - output
+     - common-mode control of the OTA, the bottom plates of Cc
+   * - VCMO
+     - input
+     - output common mode, 0.855 V from tap T9 of the reference string
+   * - VBN
+     - input
+     - the OTA's sink reference gate, the level that CMC settles near
+   * - PH1, PH1B
+     - input
+     - PH1 and its inverse: Cs charged to VCMO less VBN when PH1 is high
+   * - PH2, PH2B
+     - input
+     - PH2 and its inverse: Cs across Cc when PH2 is high
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground, the switches' bulks
+
+5.2 Circuit
+-----------
+
+The cell is drawn in ``xschem/cmfb.sch``, with its capacitors in
+``xschem/cmfb_caps.sch``, and shown below.
+
+.. image:: figures/cmfb.svg
+   :width: 100%
+
+The devices are listed in the following table, with the sizes of the
+schematic, from which the layout reads them. Each switch unit has two
+fingers. The pfets are wider than the nfets, so that the channel charge of
+the pfet cancels that of the nfet when a switch opens at the voltage it
+carries: 1.5 times at about 0.86 V (VCMO and the outputs) and 5 times at
+about 0.65 V (VBN and CMC). A probe deck with equal devices (0.84/0.15 um),
+the schematic CMFB and the extracted OTA left the output common mode about
+47 mV low at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 14 8 34
+
+   * - Instances
+     - Model
+     - W / L (um)
+     - M
+     - Role
+   * - CCP, CCN
+     - cap_mim_m3_1
+     - 4 x 4
+     - 2 each
+     - Cc, OUTP and OUTN to CMC, never switched
+   * - CSP, CSN
+     - cap_mim_m3_1
+     - 4 x 4
+     - 1 each
+     - Cs, CSPT to CSPB and CSNT to CSNB
+   * - CD
+     - cap_mim_m3_1
+     - 4 x 4
+     - 18
+     - dummy ring on VSS
+   * - MN1A, MN1B, MP1A, MP1B
+     - nfet_01v8, pfet_01v8
+     - 0.84, 1.26 / 0.15
+     - 2 each
+     - PH1: top plates of Cs to VCMO
+   * - MN2A, MN2B, MP2A, MP2B
+     - nfet_01v8, pfet_01v8
+     - 0.84, 4.2 / 0.15
+     - 2 each
+     - PH1: bottom plates of Cs to VBN
+   * - MN3A, MN3B, MP3A, MP3B
+     - nfet_01v8, pfet_01v8
+     - 0.84, 1.26 / 0.15
+     - 2 each
+     - PH2: top plates of Cs to OUTP and OUTN
+   * - MN4A, MN4B, MP4A, MP4B
+     - nfet_01v8, pfet_01v8
+     - 0.84, 4.2 / 0.15
+     - 2 each
+     - PH2: bottom plates of Cs to CMC
+
+5.3 Layout
+----------
+
+The layout is drawn by ``layoutkit/blocks/cmfb.py``. The capacitors are one
+common-centroid row of the MIM primitive, AABbaa inside its ring of dummies,
+grounded lines and fence. The P and N capacitors lie point-symmetric about
+the array's centre, and each pair of Cc and of Cs shares the centre. Each
+single Cc is not centred on its own (the two Cc lie four pitches apart),
+which the kit's mismatch model, without a gradient, does not see. The
+switches that reach the top plates sit above the array and those that reach
+the bottom plates below it, each pair mirrored so that the P and N plates
+meet the same neighbours. The clock tracks run between grounded lines and
+leave on the outer sides, so every coupling from a clock to a signal net of
+the cell is at most 0.24 fF and the same on both sides within 0.02 fF
+(extracted). With the clocks beside the signal straps, as first drawn, the
+couplings reached 2.4 fF, one side only, and the output common mode read
+-18 mV at tt. One p-tap ring on VSS encloses the cell.
+
+.. image:: figures/cmfb.png
+   :width: 100%
+
+The cell measures 4842 um2. It is clean in both DRC decks, matches its
+schematic in LVS with pins and device sizes, and is extracted with
+capacitance only, because its switches charge 38 fF units at 2 MHz and no
+row reads their wire resistance (``signoff run signoff/integrator.toml
+-j 5``, 2026-12-21). The ring check finds the p-tap ring 23.240 um from the
+switches on its farthest side (``cmfb_rings``, limit 24 um), the array lying
+between. The centroid check measures 0.0 nm between the matched gates of
+each switch row and between the capacitor groups (``make centroids``).
+
+5.4 Common-mode loop
+--------------------
+
+The testbench ``xschem/tb/cmfb_cm.sch`` (deck ``cmfb_cm``) runs the extracted
+OTA with the extracted CMFB, clocked at 2 MHz: PH1 is high from 0 to 229 ns
+and PH2 from 251 to 480 ns of each 500 ns cycle, with 1 ns edges and
+20 ns between the phases. Each output carries 1 pF plus 0.6 pF, which stands
+in for Ci in series with the summing node. The inputs are held at VCMI by a
+feedback that sets the differential output, as in the gain bench. In the
+operating point a current into CMC holds the output common mode at VCMO,
+which puts CMC within 2.5 mV of VBN, and it dies away in the first
+nanoseconds (IR-01). The differential output is 0 V for two cycles, then
++0.5 V and -0.5 V for two cycles each, read at the end of PH2. Then VCMO
+steps by 100 mV just before a PH1, and the error of the output common mode
+from the new VCMO is read at the end of each of the next ten PH2s. A
+second, static copy of the CMFB with PH2 high gives the capacitance that
+one output sees at 1 MHz.
+
+The figures at each corner are listed in the following table, from
+``signoff run signoff/integrator.toml -j 5`` on 2026-12-21. The rows are
+``cmfb_output_cm`` (the largest of the three common-mode errors, within
+50 mV), ``cmfb_stability`` (the decay, at most 0.1) and
+``cmfb_stability_sign`` (at most one sign change), and all are met at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 10 10 10 18
+
+   * - Corner
+     - CM at 0 V (mV)
+     - CM at +0.5 V (mV)
+     - CM at -0.5 V (mV)
+     - Decay
+     - Sign changes
+     - Load (fF)
+     - CMC - VBN at start (mV)
+   * - tt
+     - 0.12
+     - -1.65
+     - -2.57
+     - 0.046
+     - 0
+     - 156
+     - -1.52
+   * - ss_hot
+     - 1.40
+     - -0.82
+     - -1.93
+     - 0.045
+     - 0
+     - 174
+     - -0.92
+   * - ff_cold
+     - -0.54
+     - -2.24
+     - -3.12
+     - 0.048
+     - 0
+     - 140
+     - -1.75
+   * - ss_lowrc_125
+     - 1.56
+     - -2.48
+     - -4.72
+     - 0.081
+     - 0
+     - 141
+     - -2.41
+
+The decay in each cycle is Cc/(Cc + Cs) = 2/3 by hand, and ten cycles leave
+(2/3)^10 = 0.017 of the step. At tt the errors after the step read -71.2,
+-47.9, -32.6, -22.5, -15.8, -11.5, -8.6, -6.6, -5.4 and -4.6 mV, and their
+differences fall by 0.61 to 0.70 a cycle, 0.66 on average, as the hand
+figure says. The rest of ``cm_decay`` (0.046 at tt, 0.081 at ss_lowrc_125)
+is the CMFB's own offset, which the charge of the switches sets, about
+-3 mV at tt after the step to 0.955 V. The load is 111 fF on the schematic at
+tt, and the extraction adds 45 fF of wiring and switch capacitance. At
+156 fF at tt, and 174 fF at ss_hot where the MIM capacitance is highest, it
+stands over the 0.15 pF of the settling budget by 6 fF and 24 fF, which the
+settle bench will judge.
+
+6 Run times
 ===========
 
 The benches of ``signoff/integrator.toml`` run at every corner, the mismatch
