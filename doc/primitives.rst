@@ -523,7 +523,9 @@ each side has 4.0 um2 of gate. The check measures 7.21 um and 4.0 um2. A
 planted fault (tests/faults/centroid_swap.patch) draws the second and third
 units of a row in each other's place. The check then finds the groups one
 pitch (2.21 um) apart and fails, in the unit tests and as a registered fault
-of the sign-off run.
+of the sign-off run. The fault draws pair_n1 alone, because the patch
+reorders every row and the CMFB, whose routing follows its rows, then
+refuses to be drawn.
 
 6.2 MIM units and resistor bodies
 ---------------------------------
