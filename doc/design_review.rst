@@ -407,8 +407,10 @@ change and raised five findings. They are listed in the following table.
      - The budget is kept in core-minutes, every transient on the
        extracted integrator is listed with its runs, and a run takes at
        most 90 s on one core.
-     - Not built yet. The datasheet's table of run times, with the
-       integrator's benches.
+     - The datasheet's table of run times (the integrator's datasheet,
+       Section 6) lists every bench of the CMFB and the blocks built so far,
+       from the CI run at 7867c51. The integrator's own benches are not
+       built yet.
    * - IR-04
      - Device-voltage rows left unmet can no longer catch the SR-04 case
      - Every stage of the bootstrap that switches between the rails passes

@@ -2238,10 +2238,11 @@ settle bench will judge.
 
 The benches of ``signoff/integrator.toml`` run at every corner, the mismatch
 rows on fixed seeds, with one ngspice thread a run. Their times in the CI run
-of a fresh clone at 9e42100 on two cores (``taskset -c 0,1 bash .ci/run``,
+of a fresh clone at 7867c51 on two cores (``taskset -c 0,1 bash .ci/run``,
 2026-12-21), taken from the times of each run's files, are listed in the
 following table. Both sign-off runs shared the two cores, so each run's wall
-time is up to twice its time on a free core.
+time is up to twice its time on a free core. ``ota_ac`` runs a fifth time at
+ss_lowrc_125 with VDD = 1.62 V for ``ota_swing_1v62``.
 
 .. list-table::
    :header-rows: 1
@@ -2252,41 +2253,52 @@ time is up to twice its time on a free core.
      - Longest run (s)
      - All runs (s)
    * - ota_ac
-     - 4
-     - 48.9
-     - 113
+     - 5
+     - 38.7
+     - 120
    * - ota_startup
      - 4
-     - 43.4
-     - 172
+     - 45.8
+     - 171
    * - rings_ota
      - 4
-     - 6.5
-     - 22
+     - 7.6
+     - 28
+   * - cmfb_cm
+     - 4
+     - 74.2
+     - 293
+   * - rings_cmfb
+     - 4
+     - 2.0
+     - 7
    * - dac_mc
      - 50
-     - 1.4
-     - 32
+     - 10.4
+     - 79
    * - dac_weights
      - 4
-     - 1.6
-     - 6
+     - 1.4
+     - 5
    * - dac_modulator
      - 24
-     - 16.2
-     - 320
+     - 12.7
+     - 217
    * - bootstrap_sample
      - 4
-     - 61.7
-     - 232
+     - 27.6
+     - 90
    * - bootstrap_voltage
      - 4
-     - 123.5
-     - 351
+     - 70.0
+     - 264
    * - rings_bootstrap
      - 4
-     - 1.5
-     - 5
+     - 0.7
+     - 3
 
-The spec stage took 650 s and the faults stage 397 s for its six faults,
-beside the primitives' run, and the whole CI run took 1249 s.
+The common-mode bench takes 293 s over its four corners, within the 5
+core-minutes that the plan gives the CMFB's benches. The spec stage took
+666 s (751 s in the CI run at 6041f17, before the CMFB) and the faults
+stage 322 s for its six faults, beside the primitives' run, and the whole CI
+run took 1592 s.
