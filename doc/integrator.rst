@@ -11,9 +11,9 @@ with bottom-plate sampling, a bootstrapped input switch and a 5-level
 unit-capacitor DAC, clocked at 2 MHz in two non-overlapping phases. It is
 built from the layoutkit primitives, and each of its blocks is signed off on
 its own as a cell of ``signoff/integrator.toml`` before the integrator is
-signed off whole. Of its blocks, the OTA with its bias cell, the DAC array
-and the bootstrap are built so far. The CMFB and the integrator top are
-listed in ``signoff/pending``.
+signed off whole. Of its blocks, the OTA with its bias cell, the DAC array,
+the bootstrap and the CMFB are built so far. The integrator top is listed in
+``signoff/pending``.
 
 The figures below were measured on the extracted netlist of each cell. The
 sign-off corners are listed in the following table, together with the
